@@ -1,15 +1,12 @@
-* KUTAL function: the whole circuit from power-up in transient. vdd ramps from 0 in 0.1 us; a 400 MHz
-* tone of -40 dBm available power (emf amplitude 2*sqrt(2*50*1e-7) = 6.325 mV across 50 ohm
-* differential) starts at 2.1 us; the gain is taken from the differential output over whole cycles
-* from 2.2 us (20 cycles, to 2.25 us), as the ratio of rms output to rms input at the pins; a 50 ps
-* step gives 50 points a cycle.
-* Trim pins are tied to the reset code 100 until the control logic drives them.
+* KUTAL function: the whole circuit from power-up, 400 MHz tone gain
+* vdd ramps from 0 in 0.1 us; a -40 dBm tone (6.325 mV emf across 50 ohm) starts at 2.1 us, and the
+* gain is the rms output over the rms input at the pins over 20 whole cycles from 2.2 us.
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2
 Vdd vdd 0 pwl(0 0 0.1u {vdd})
 Vemf emf 0 dc 0 sin(0 6.325m 400e6 2.1u)
-Xlna inp inn outp outn vdd 0 0 vdd 0 kutal_lna
+Xlna inp inn outp outn trim2 trim1 trim0 vdd 0 kutal_lna
 .control
 tran 50p 2.25u 0 50p uic
 let vod = v(outp) - v(outn)

@@ -1,18 +1,16 @@
-* KUTAL iip3: two tones of -30 dBm available power each at 400 and 420 MHz, transient from the
-* operating point. The project's IIP3 script takes whole 50 ns periods from 600 ns, when the bias
-* networks (0.15 to 0.2 us) have settled and the floor is about 1e-6 of the tones, and the worse
-* IM3 product (380 or 440 MHz). A circuit whose bias did not start would pass its tones nearly
-* linearly and read a high IIP3, so the deck writes no raw file (the row then fails) unless the
-* operating point draws at least 1 mA (the LNA draws 9 to 22 mA running).
+* KUTAL iip3: two tones of {pin_dbm} available power each at {f1} and {f1} + 20 MHz
+* A bias that did not start would pass the tones nearly linearly and read a high IIP3, so no raw
+* file is written (and the row fails) unless the operating point draws at least 1 mA.
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2
-* -30 dBm available from 50 ohm differential: emf amplitude sqrt(8 * 50 ohm * 1 uW) = 20 mV
-.param vtone=0.02
+.param f1=400e6
+.param pin_dbm=-30
+.param vtone={sqrt(8 * 50 * 1e-3 * 10**(pin_dbm/10))}
 Vdd vdd 0 {vdd}
-Vemf emf e2 dc 0 sin(0 {vtone} 400e6)
-Vemf2 e2 0 dc 0 sin(0 {vtone} 420e6)
-Xlna inp inn outp outn vdd 0 0 vdd 0 kutal_lna
+Vemf emf e2 dc 0 sin(0 {vtone} {f1})
+Vemf2 e2 0 dc 0 sin(0 {vtone} {f1 + 20e6})
+Xlna inp inn outp outn trim2 trim1 trim0 vdd 0 kutal_lna
 .control
 op
 let idd_op = -i(vdd)

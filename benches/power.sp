@@ -1,20 +1,18 @@
-* KUTAL power: average supply current times vdd from a transient with no signal, 3 to 4 us after
-* a 0.1 us supply ramp from 0, so the figure is that of the circuit as it starts. A circuit that did
-* not start would draw little and pass a maximum, so the deck first solves the operating point and
-* prints power_mw only if that point is the running one (at least 1 mA; the LNA draws 9 to 22 mA)
-* and the transient's average is within 2% of it; otherwise it prints no figure and says why.
+* KUTAL power: average supply power with no signal, 3 to 4 us after a 0.1 us supply ramp
+* A bias that never started would draw little and pass the maximum, so no figure is printed unless
+* the operating point is the running one (at least 1 mA) and the transient agrees with it to 2 %.
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2
-* dc value for the operating point, the ramp for the transient
 Vdd vdd 0 dc {vdd} pwl(0 0 0.1u {vdd})
 Vemf emf 0 dc 0
-Xlna inp inn outp outn vdd 0 0 vdd 0 kutal_lna
+Xlna inp inn outp outn trim2 trim1 trim0 vdd 0 kutal_lna
 .control
 op
 let idd_op = -i(vdd)
 setplot const
 let idd_op = op1.idd_op
+
 tran 1n 4u 0 5n uic
 meas tran idd_avg avg i(vdd) from=3u to=4u
 let idd_run = -idd_avg
@@ -23,12 +21,12 @@ echo "supply current: operating point $&const.idd_op A, transient 3-4 us $&idd_r
 if const.idd_op < 1e-3
   echo "no figure: the operating point draws less than 1 mA, so the bias did not start there"
 else
-if dev_pct > 2
-  echo "no figure: the transient's supply current is more than 2% from the operating point's"
-else
-  let power_mw = idd_run * v(vdd)[length(v(vdd)) - 1] * 1e3
-  print power_mw
-end
+  if dev_pct > 2
+    echo "no figure: the transient's supply current is more than 2% from the operating point's"
+  else
+    let power_mw = idd_run * v(vdd)[length(v(vdd)) - 1] * 1e3
+    print power_mw
+  end
 end
 .endc
 .end

@@ -1,17 +1,21 @@
-* KUTAL well: magnitude of the DC current in each input device's n-well bias resistor (rhigh, from
-* vw to the well), the greater of the two, in uA; the row runs it at 85 C
+* KUTAL well: current in each input well's bias resistor, the greater of the two, in uA
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2
 Vdd vdd 0 {vdd}
 Vemf emf 0 dc 0
-Xlna inp inn outp outn vdd 0 0 vdd 0 kutal_lna
+Xlna inp inn outp outn trim2 trim1 trim0 vdd 0 kutal_lna
+
+* a copy of the wells' rhigh (R_w in kutal_cg), fed 10 uA, gives its resistance at this corner
+* from nets alone, since the extracted core renames its devices
+Xrw rw 0 0 rhigh w=1u l=8.4u
+Irw 0 rw 10u
 .control
 op
-* the resistor's voltage over its DC resistance, both from the kit's resistor model
-let iwp = abs(@n.xlna.xloop.xcore.xcg.xrwp.nr1[v] / @n.xlna.xloop.xcore.xcg.xrwp.nr1[r_dc])
-let iwn = abs(@n.xlna.xloop.xcore.xcg.xrwn.nr1[v] / @n.xlna.xloop.xcore.xcg.xrwn.nr1[r_dc])
+let rwell = v(rw) / 10u
+let iwp = abs(v(xlna.xloop.vw) - v(xlna.xloop.xcore.wp)) / rwell
+let iwn = abs(v(xlna.xloop.vw) - v(xlna.xloop.xcore.wn)) / rwell
 let well_current_ua = 1e6 * max(iwp, iwn)
-print well_current_ua
+print rwell well_current_ua
 .endc
 .end

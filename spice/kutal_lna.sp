@@ -1,25 +1,22 @@
-* kutal_lna: the whole KUTAL LNA. Core (input and summing stages with the loads R_L), a peaking
-* coil Lpk from each load to the centre tap ctr, the bias generator and the common-mode loop.
-* The load carries no DC: the common-mode loop holds ctr, the output common mode and so the
-* mixer's DC level, at vcmref.
-*
-* kutal_lna_loop is the same circuit with the common-mode loop's one crossing point, vcp, brought
-* out as two ports: vcpa (the amplifier's output) and vcpg (the Mp gates). kutal_lna joins them
-* on one net; only the common-mode loop bench opens it there to take the loop gain.
-* Ports: inp inn (input pins; DC from the off-chip chokes to vdd), outp outn (to the mixer),
-*        trim2 trim1 trim0 (bias trim, logic levels; reset code 100), vdd vss.
+* kutal_lna: the whole LNA
 .include kutal_core.sp
 .include kutal_bias.sp
 .include kutal_cmfb.sp
 .include coil_q10.sp
 
-.subckt kutal_lna_loop inp inn outp outn trim2 trim1 trim0 vcpa vcpg vdd vss
-Xcore inp inn outp outn lp ln vg vw vcas vb2 vb3 vcpg vdd vss kutal_core
+* bias, common-mode loop and peaking coils around the core
+.subckt kutal_support lp ln vg vw vcas vb2 vb3 vcp trim2 trim1 trim0 vdd vss
 Xbias vdd vss trim2 trim1 trim0 vg vw vcas vb2 vb3 ibn vcmref kutal_bias
-Xcmfb vdd vss ctr vcmref ibn vcpa kutal_cmfb
+Xcmfb vdd vss ctr vcmref ibn vcp kutal_cmfb
 XLp  lp ctr coil_q10 l=3n ; shunt peaking against the output and mixer capacitance
 XLn  ln ctr coil_q10 l=3n ; as XLp
 XWct ctr vss cparasitic c=20f ; centre-tap route to the common-mode amplifier
+.ends kutal_support
+
+* the common-mode loop's one crossing, vcp, as two ports for the loop-gain bench
+.subckt kutal_lna_loop inp inn outp outn trim2 trim1 trim0 vcpa vcpg vdd vss
+Xcore inp inn outp outn lp ln vg vw vcas vb2 vb3 vcpg vdd vss kutal_core
+Xsup  lp ln vg vw vcas vb2 vb3 vcpa trim2 trim1 trim0 vdd vss kutal_support
 .ends kutal_lna_loop
 
 .subckt kutal_lna inp inn outp outn trim2 trim1 trim0 vdd vss
