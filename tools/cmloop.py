@@ -1,29 +1,4 @@
-"""Loop gain and phase margin of a feedback loop by Tian's method, from two ngspice AC runs.
-
-The loop is probed at one node, split into side A (the driving side, e.g. the common-mode
-amplifier's output) and side B (the driven side, e.g. the gates it drives), with a 0 V
-source Vt from A to B (v(B) - v(A) = Vt) and a current source It that injects into A.
-Both are zero at DC, so the operating point is the closed loop's.
-
-  run 1 (voltage injection, Vt = 1, It = 0):  Tv = -v(A) / v(B)
-  run 2 (current injection, Vt = 0, It = 1):  i_AB = -i(Vt), the current from A into B
-                                              through the probe; Ti = (1 - i_AB) / i_AB,
-                                              the current into side A over that into side B
-  T = (Tv * Ti - 1) / (Tv + Ti + 2)
-
-(Middlebrook's double injection, which Tian's method evaluates.) With this sign the closed
-loop goes as 1/(1 + T): negative feedback is T real and positive at low frequency.
-
-The script first proves the sign: at the lowest frequency of the sweep T must be positive
-(|arg T| < 30 deg) and above 1. Only then does it look for the unity-gain crossings of |T|
-going down, interpolated in log f, and print the phase margin 180 + arg T (arg unwrapped
-from the lowest frequency) at the worst such crossing. A loop that is positive feedback,
-or whose |T| never crosses 1, prints no pm_deg, and says why in words.
-
-Prints: loop_gain_db (|T| at the lowest frequency), and when the sign is proven and |T|
-crosses 1: ugf_mhz (the crossing with the least margin) and pm_deg.
-Exits 2 with 'error: ...' on stderr for a missing, truncated or garbled raw, a missing
-vector, runs of different frequency grids, or a non-finite T.
+"""Loop gain and phase margin by Tian's method from two ngspice AC raw files, sign proven first.
 
 Usage: python3 tools/cmloop.py RAW_V RAW_I [--a v(vcpa)] [--b v(vcpg)] [--probe i(vt)]
 """

@@ -1,34 +1,7 @@
-"""Two-tone IIP3 from an ngspice transient result.
-
-Reads `time` and the named signal (for example the differential output). The
-window is the whole number N >= 2 of common periods (default 50 ns, which holds
-whole cycles of 380, 400, 420 and 440 MHz) from --start towards the end of the
-record. ngspice steps are not uniform, so the window is resampled onto a uniform
-grid of at least 64 samples per cycle of the highest frequency measured, by linear
-interpolation between raw points; that is accurate only when the raw step is fine,
-so the script refuses a raw whose largest step inside the window exceeds 1/32 of
-that cycle (run the bench with a small enough maximum step). The amplitude at each
-frequency f is the projection over the whole window,
-
-    A(f) = (2/M) * | sum_k y(t_k) * exp(-j*2*pi*f*t_k) |,
-
-exact for tones with whole cycles in the window. A periodic steady state puts
-nothing one bin (1/window) away from the four frequencies; the largest amplitude
-found there is the floor (resampling, round-off, unsettled transients), and each of
-the four amplitudes must stand at least 20 dB above it, else it counts as zero.
-With Pin the available power of each input tone in dBm,
-
-    dP_lo = 20*log10(A(f1) / A(2*f1 - f2)),   IIP3_lo = Pin + dP_lo/2
-    dP_hi = 20*log10(A(f2) / A(2*f2 - f1)),   IIP3_hi = Pin + dP_hi/2
-
-and it prints iip3_dbm (the lower, worse, of the two), iip3_lo_dbm, iip3_hi_dbm.
-Exits 2 with 'error: ...' on stderr for a missing, truncated or garbled raw, a
-missing vector, a record that does not reach --start, a window shorter than two
-periods, a raw step too coarse, a signal not finite in the window, or a tone or
-product amplitude that is zero (not above the floor) or not finite.
+"""Two-tone IIP3 from an ngspice transient raw file, the worse of the two IM3 products.
 
 Usage: python3 tools/iip3.py RAW --signal vout --pin-dbm -30 --f1 400e6 --f2 420e6
-                             --start 1e-7 [--period 50e-9]
+                             --start 6e-7 [--period 50e-9]
 """
 from __future__ import annotations
 

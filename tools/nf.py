@@ -1,25 +1,4 @@
-"""Noise figure from an ngspice .noise result.
-
-Reads the first plot holding `frequency` and `inoise_spectrum`: the input-referred noise
-density in V/sqrt(Hz), referred to the bench's AC source, whose only noise is its
-source resistance Rsource held at T0 = 290 K. Then, at each frequency,
-
-    NF(f) = 10*log10( inoise(f)^2 / (4*k*T0*Rsource) ),   k = 1.380649e-23 J/K
-
-since inoise^2 is the whole input-referred noise and 4*k*T0*Rsource is the part the
-source itself makes. Prints
-
-    nf_max_db  = greatest NF over the band, its end points included
-    nf_max_mhz = the frequency of that greatest NF
-    nf_400_db  = NF at --at (the name is fixed; --at defaults to 400 MHz)
-
-NF between two sweep points is interpolated linearly in log-frequency (NF in dB
-against log f); at a sweep point it is that point's value. The band's end points
-must be covered by the sweep (a point at or beyond each end, relative tolerance
-1e-6); inside the band only the sweep's own points and the two interpolated end
-points are used. Exits 2 with 'error: ...' on stderr when the raw is missing,
-truncated or garbled, when a vector is missing, when the sweep does not cover the
-band or --at, or when any noise density used is not finite and positive.
+"""Noise figure from an ngspice .noise raw file: greatest over the band, and at one frequency.
 
 Usage: python3 tools/nf.py RAW [--rsource 50] [--band 54e6 882e6] [--at 400e6]
 """

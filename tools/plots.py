@@ -1,20 +1,11 @@
-"""The datasheet's curves: gain and S11 against frequency, and NF against frequency, at the five
-corners of the specification, on the schematic.
+"""The datasheet's curves: gain and S11, and NF, against frequency at the five corners.
 
-It runs the project's own `ac` and `noise` benches through signoff (one run a corner, no mismatch
-samples) into --work, reads the raw files those decks write (ac.raw: gain and s11 in dB; noise.raw:
-the input-referred noise, turned into NF by tools/nf.py's formula), and writes
-
-    OUT/gain_s11.png   gain (dB) and S11 (dB), 10 MHz to 3 GHz, band edges marked
-    OUT/nf.png         NF (dB), 50 MHz to 1 GHz, band edges marked
-
-Each figure's title names the run. Fails (exit 2) when a run or a raw file is missing.
-
-Usage: python3 tools/plots.py [--out docs/img] [--work build/plots] [--reuse]
+Usage: python3 tools/plots.py [--out doc/img] [--work build/plots] [--reuse]
 """
 from __future__ import annotations
 
 import argparse
+import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -45,9 +36,20 @@ def raw_path(work: Path, bench: str, corner: str, name: str) -> Path:
     return p
 
 
+def netlist(work: Path) -> str:
+    """The netlist the run simulated (schematic or extracted), from its values.csv."""
+    table = work / "spec" / "values.csv"
+    if not table.is_file():
+        raise SystemExit(f"error: {table} is missing")
+    kinds = {row["netlist"] for row in csv.DictReader(table.open()) if row["row"] in ("gain", "nf")}
+    if len(kinds) != 1:
+        raise SystemExit(f"error: {table} names the netlists {sorted(kinds)} for gain and nf")
+    return kinds.pop()
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default="docs/img")
+    ap.add_argument("--out", default="doc/img")
     ap.add_argument("--work", default="build/plots")
     ap.add_argument("--reuse", action="store_true", help="read an earlier run in --work")
     a = ap.parse_args(argv)
@@ -59,7 +61,7 @@ def main(argv=None) -> int:
     if not a.reuse:
         run(work)
     out.mkdir(parents=True, exist_ok=True)
-    where = "schematic; the ac and noise benches at five corners"
+    where = f"{netlist(work)}; the ac and noise benches at five corners"
 
     def frame(ax, limit: float, ylabel: str) -> None:
         """Band edges, the specification's limit, grid and label on one axis."""

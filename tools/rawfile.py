@@ -1,28 +1,4 @@
-"""Reader for ngspice raw files, binary and ASCII, real and complex, one plot or several.
-
-A raw file is a run of plots. Each plot is a text header
-
-    Title: ...
-    Date: ...
-    Plotname: ...
-    Flags: real | complex
-    No. Variables: N
-    No. Points: P
-    Variables:
-        0   name   type   [grid=3 ...]      (N lines)
-    Binary:  |  Values:
-
-followed by its data: Binary holds P points of N little-endian doubles (two
-doubles, real and imaginary, per value when the plot is complex); Values holds,
-for each point, its index and then N numbers ("re,im" when complex). The next
-plot's header, if any, starts right after the data.
-
-read(path) returns every plot in the file, or raises RawFileError naming the file
-and the fault: a missing or empty file, a header line missing or malformed, a
-variable count that disagrees with the Variables list, fewer data than
-'No. Points' says, a partial last point, a non-number in the data, or bytes after
-the data that are not another plot. It never returns partial data.
-"""
+"""Reader for ngspice raw files: binary and ASCII, real and complex, one plot or several."""
 from __future__ import annotations
 
 import os
