@@ -1,98 +1,124 @@
 # KUTAL datasheet
 
-54-882 MHz differential noise-cancelling LNA with a body-driven, capacitively cross-coupled
-common-gate pMOS input, on IHP SG13G2 (sg13_lv devices), for a digital-TV tuner front end that
-drives a passive switch-quad mixer.
+KUTAL is a 54 to 882 MHz differential low-noise amplifier for the RF front end of a terrestrial and
+cable digital-TV tuner on IHP SG13G2 (sg13_lv devices). Its input is a body-driven, capacitively
+cross-coupled common-gate pMOS pair, followed by a noise-cancelling common-source summing stage. It
+drives a passive nMOS switch-quad mixer, DC-coupled, with its output common mode held by an on-chip
+loop.
 
-**Status:** first cut, schematic only. Every figure below is from ngspice **on the schematic** with
-estimated wire loads (kit cparasitic); the core is not drawn or extracted yet. Source of the figures:
-one whole run of `signoff run signoff/kutal.toml` on 2026-12-22 (verdict SIGNOFF OPEN: the rows built
-are met; the model, logic, flow and layout stand in signoff/pending).
+The figures below are from ngspice on the schematic with estimated wire loads. Each table names the
+run that made it. The core's layout and its extracted figures are added by the next release of this
+page.
 
-## Pins (kutal_lna)
+## Pins
 
 | pin | kind | description |
 |---|---|---|
-| inp, inn | RF in | input pins, 50 ohm differential; DC-biased at vdd through off-chip 200 nH chokes; AC-coupled source |
-| outp, outn | RF out | to the passive mixer, DC-coupled; common mode held at vcmref ≈ 0.31 V by the CM loop |
-| trim2, trim1, trim0 | logic in | bias trim, ±20% of the reference current in 8 monotonic steps; code 100 is the design point (every row holds there) |
-| vdd, vss | supply | 1.08-1.32 V |
+| inp, inn | RF input | 50 ohm differential; DC at vdd through off-chip 200 nH chokes; AC-coupled source |
+| outp, outn | RF output | to the passive mixer, DC-coupled; common mode held at vcmref, 0.26 to 0.36 V over corners and trim codes |
+| trim2, trim1, trim0 | logic input | bias trim, code = 4 trim2 + 2 trim1 + trim0; reset code 100 |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The trim code scales every bias current. Codes 000 and 111 set the reference current 19.5 to 19.8 %
+below and 21.4 to 21.8 % above code 100 at tt, ss_cold and ff_hot, monotonic in eight steps ([trim
+steps](results/trim_steps.md), `make trim-steps`). Every specification row holds at code 100 without
+trimming.
 
 ## Operating conditions
 
-Supply 1.08 to 1.32 V, -40 to 85 C. Source 25 ohm a side through 2 nF; chokes 200 nH, Q 10 at 54 and
-882 MHz; load: switch quad of four 40 um nMOS (one LO state), 500 ohm differential IF and 0.5 pF a
-side. Corners: tt 1.2 V 27 C; ss 1.08 V with high-resistance, high-capacitance passives and ff 1.32 V
-with low ones, each at -40 and 85 C.
+| quantity | range |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| source | 25 ohm a side through 2 nF, with 200 nH chokes (Q 10) to vdd |
+| load | switch quad of four 40 um nMOS in one LO state, 500 ohm differential IF and 0.5 pF a side |
 
-## Performance at each corner (schematic)
+The corners are tt (1.2 V, 27 C), ss at 1.08 V and ff at 1.32 V, each at -40 and 85 C, with the
+passives slow at ss and fast at ff, and ff_hot_lowv (ff, 1.08 V, 85 C, slow passives), where IIP3
+was tightest.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| gain, least 54-882 MHz (dB) | ≥ 12 | 16.77 | 16.01 | 15.59 | 17.63 | 17.05 |
-| NF, greatest 54-882 MHz (dB) | ≤ 4 | 3.15 | 3.66 | 2.86 | 3.57 | 2.71 |
-| S11, greatest 54-882 MHz (dB) | ≤ -8 | -13.57 | -11.19 | -11.49 | -14.13 | -14.65 |
-| IIP3, worse IM3 product (dBm) | ≥ -12 | -8.02 | -10.42 | -7.26 | -10.74 | -7.45 |
-| CM loop phase margin (deg) | ≥ 55 | 83.4 | 84.9 | 79.6 | 84.0 | 82.4 |
-| start-up error, 0.1 us ramp (%) | ≤ 2 | 0.0015 | 0.011 | 0.361 | 7e-8 | 5e-5 |
-| start-up error, 10 us ramp (%) | ≤ 2 | 6e-5 | 4e-4 | 0.013 | 1e-8 | 2e-6 |
-| n-well current at 85 C (uA) | ≤ 1 | 0.012 | 0.0089 | 0.0089 | 0.016 | 0.016 |
-| whole circuit from power-up, 400 MHz gain (dB) | ≥ 12 | 17.21 | 16.58 | 16.23 | 17.93 | 17.35 |
-| upper -3 dB frequency (GHz), stretch | ≥ 1.1 | 2.07 | 1.88 | 1.85 | 2.38 | 2.34 |
-| supply power (mW), typical only | ≤ 28 | 18.04 | | | | |
-| NF at 400 MHz (dB), stretch, typical | ≤ 2.8 | 2.47 | | | | |
+## Performance
 
-Over 10 fixed-seed mismatch samples at tt: gain 16.41-17.34 dB, NF 3.06-3.24 dB, start-up error at
-the 10 us ramp at most 0.0001%. The well row runs every corner at 85 C, so ss_cold and ff_cold there
-repeat ss_hot and ff_hot.
+From `signoff run signoff/kutal.toml` of 2026-12-23, schematic.
 
-From the `cmloop` bench of the same design (`signoff sim signoff/kutal.toml cmloop`, five corners):
-output common mode 0.311 / 0.330 / 0.315 / 0.313 / 0.287 V and the on switch's gate overdrive
-0.41 / 0.24 / 0.21 / 0.60 / 0.58 V at tt / ss_hot / ss_cold / ff_hot / ff_cold; loop gain at low
-frequency 58 / 43 / 63 / 55 / 63 dB, unity gain 9.3 / 5.1 / 9.3 / 9.9 / 14.9 MHz.
+| figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | ff_hot_lowv |
+|---|---|---|---|---|---|---|---|
+| gain, least 54-882 MHz (dB) | ≥ 12 | 17.28 | 16.74 | 15.97 | 18.47 | 17.57 | 17.12 |
+| NF, greatest 54-882 MHz (dB) | ≤ 4 | 3.01 | 3.49 | 2.76 | 3.33 | 2.56 | 3.30 |
+| S11, greatest 54-882 MHz (dB) | ≤ -8 | -13.48 | -12.88 | -12.91 | -12.35 | -13.22 | -13.29 |
+| IIP3, 400 and 420 MHz tones (dBm) | ≥ -12 | -3.40 | -5.21 | -4.46 | -7.70 | -3.28 | -8.78 |
+| CM loop phase margin (deg) | ≥ 55 | 89.1 | 88.4 | 85.4 | 88.7 | 88.9 | 91.4 |
+| start-up error, 0.1 us ramp (%) | ≤ 2 | 0.0005 | 0.0059 | 0.311 | 2e-7 | 6e-6 | 0.0057 |
+| start-up error, 10 us ramp (%) | ≤ 2 | 3e-6 | 3e-5 | 0.0009 | 2e-7 | 4e-8 | 3e-5 |
+| n-well current at 85 C (uA) | ≤ 1 | 0.010 | 0.0075 | 0.0075 | 0.013 | 0.013 | 0.0071 |
+| whole circuit from power-up, 400 MHz gain (dB) | ≥ 12 | 18.16 | 17.80 | 17.18 | 19.09 | 18.27 | 18.13 |
+| upper -3 dB frequency (GHz), stretch | ≥ 1.1 | 1.59 | 1.47 | 1.39 | 1.85 | 1.75 | 1.49 |
+| NF at 400 MHz (dB), stretch, typical | ≤ 2.8 | 2.48 | | | | | |
+| supply power (mW), row at typical only | ≤ 28 | 19.6 | 17.2 | 11.0 | 31.9 | 21.1 | 18.5 |
+
+Supply power at the other corners is from `signoff sim signoff/kutal.toml power` at those corners.
+The well row runs every corner at 85 C, so the cold corners repeat the hot ones.
+
+At the trim ends (codes 000 and 111) the common-mode loop keeps at least 81.0 deg of phase margin
+and vcp at least 0.28 V, start-up stays within 0.36 %, and at ss_hot and ff_hot_lowv with code 111
+the gain is at least 17.76 dB and IIP3 at least -9.53 dBm (same run). Over the five corners the gain
+at the trim ends is at least 14.34 dB (ss_cold, code 000) and NF at most 3.79 dB (ss_hot, code 000)
+([trim ends](results/trim_ends.md), `make trim-ends`).
+
+## Crossings
+
+Every bench also ran at the crossings of the ranges: ss, 1.08 V, -40 C with fast passives; ff,
+1.08 V, 85 C with fast passives; ff, 1.08 V, -40 C; ss, 1.32 V, -40 C; sf and fs at 1.08 V, 85 C;
+tt at 1.08 and 1.32 V ([crossings](results/crossings.md), `make crossings`). Every row is met there.
+The least figures are gain 16.22 dB (ss_cold_fastpas), S11 -12.20 dB (ff_hot_lowv_fastpas, code
+111), IIP3 -7.91 dBm (ff_hot_lowv_fastpas) and -8.57 dBm there at code 111, and phase margin 74.4
+deg (ss_cold_fastpas, code 000). NF is at most 3.51 dB (ff_hot_lowv_fastpas) and start-up at most
+0.36 % (ss_cold_highv, code 111).
+
+## Linearity
+
+IIP3 across the band, from tone pairs at f1 and f1 + 20 MHz, lies between -8.07 dBm (ff_hot, 60 and
+200 MHz) and +0.18 dBm (tt, 860 MHz) ([IIP3 across the band](results/iip3_band.md), `make
+iip3-band`). IIP3 depends on the tone level, because the third-order terms of the input stage and
+of M3 partly cancel at small signals. At tt it is 1.25, -3.40 and -8.21 dBm from tones of -40, -30
+and -20 dBm, and at -20 dBm it is between -8.42 and -8.10 dBm at every corner ([IIP3 against tone
+level](results/iip3_level.md), `make iip3-level`). The row is defined at -30 dBm.
+
+## Mismatch
+
+Over 30 fixed-seed samples at tt ([mismatch](results/mismatch30.md), `make mismatch30`):
+
+| figure | least | greatest | sigma |
+|---|---|---|---|
+| gain, least 54-882 MHz (dB) | 16.65 | 18.08 | 0.37 |
+| NF, greatest 54-882 MHz (dB) | 2.93 | 3.14 | 0.056 |
+| S11, greatest 54-882 MHz (dB) | -13.64 | -13.20 | 0.11 |
+| output common mode (V) | 0.304 | 0.317 | 0.0037 |
+| CM loop phase margin (deg) | 87.6 | 90.1 | 0.60 |
+
+The spread of the gain follows the currents of M2 and M3, whose replicas' threshold mismatch
+dominates (about 7 % and 8 % sigma of the currents).
 
 ## Curves
 
-Generated by `python3 tools/plots.py` (`make plots`) from the ac and noise runs of the whole run
-above (`--reuse` of its folder); schematic.
+Made by `make plots` (`tools/plots.py`), the ac and noise benches at five corners, schematic.
 
 ![gain and S11 at five corners](img/gain_s11.png)
 
 ![noise figure at five corners](img/nf.png)
 
-## Operating point (schematic)
+## Operating point and bias
 
-Generated by `python3 tools/optable.py`: the ac bench's deck at each corner, re-run as an operating
-point.
+The core's currents, transconductances and bias voltages at the corners are in [operating
+point](results/operating_point.md) (`make optable`, schematic). At tt, code 100, M1 carries 1.52 mA,
+M2 5.25 mA and M3 1.14 mA a side, and the supply draws 16.4 mA. The common-mode input admittance of
+the pins with the chokes removed has a real part of at least 0.98 mS from 1 MHz to 10 GHz at every
+corner and crossing ([Ycm](results/ycm.md), `make ycm`), so the board needs no common-mode
+termination for stability. Through both supply ramps every internal node of the bias generator
+stays between -11 mV and 1.052 V ([bias nodes](results/bias_nodes.md), `make bias-nodes`).
 
-| quantity | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| M1 (each) | mA | 1.51 | 1.47 | 0.94 | 2.20 | 1.45 |
-| M2 (each) | mA | 5.15 | 5.00 | 3.27 | 7.47 | 5.05 |
-| M3 (each) | mA | 0.67 | 0.64 | 0.39 | 1.02 | 0.66 |
-| Mp (each) | mA | 5.82 | 5.65 | 3.67 | 8.49 | 5.70 |
-| supply | mA | 15.03 | 14.61 | 9.44 | 21.95 | 14.70 |
-| vg | V | 0.669 | 0.504 | 0.477 | 0.861 | 0.826 |
-| forward body bias, pin - well | V | 0.288 | 0.286 | 0.260 | 0.313 | 0.281 |
-| vcas | V | 0.330 | 0.184 | 0.194 | 0.471 | 0.486 |
-| vb2 | V | 0.579 | 0.602 | 0.628 | 0.531 | 0.557 |
-| vb3 | V | 0.573 | 0.595 | 0.621 | 0.524 | 0.551 |
-| CG drain dp | V | 0.553 | 0.598 | 0.375 | 0.737 | 0.481 |
-| vcmref | V | 0.310 | 0.330 | 0.316 | 0.310 | 0.286 |
-| output common mode ctr | V | 0.311 | 0.330 | 0.315 | 0.313 | 0.287 |
-| vcp | V | 0.274 | 0.078 | 0.205 | 0.337 | 0.484 |
+## Design notes
 
-The constant-gm reference runs in weak to moderate inversion and follows 1/R of rppd, so the core's
-currents span 0.62 (ss_cold) to 1.46 (ff_hot) times typical; at ss_hot vcp sits at 78 mV, near the
-bottom of the CM amplifier's range, with 43 dB of loop gain left.
-
-## Input stage
-
-From an AC run at tt (in the header of spice/kutal_cg.sp): k_g = 0.947 and k_w = 0.954 at 468 MHz,
-gm1 = 15.8 mS, gmb1 = 3.16 mS at 1.50 mA, so Gm = gm1(1+k_g) + gmb1(1+k_w) = 37.0 mS against the
-40 mS of a perfect 25 ohm match.
-
-## Not done yet
-
-Layout and extraction of the core, the real-number model, the control logic with its flow, the trim
-sweeps at codes 000 and 111, and three of the four planted faults: see signoff/pending.
+The blocks are described in [the core](notes/kutal_core.md), [the bias
+generator](notes/kutal_bias.md) and [the common-mode amplifier](notes/kutal_cmfb.md). The
+measurement scripts are described in [measurement](notes/measurement.md).

@@ -74,3 +74,72 @@ fault), power and startup give no figure at ss_cold.
 ## Function bench measured nothing at first
 Cause: `.meas tran ... rms v(outp,outn)` is not a vector in a batch .meas, so the run gave no value.
 Fix: the differential voltages are `let` vectors in the control block and measured there.
+
+## IIP3 -12.47 dBm at ff, 1.08 V, 85 C with slow passives (first cut, review finding D2)
+Cause: with R_D = 370 ohm the CG drain sat at 0.65 V there, so M1 and M1c were below VDSAT before
+the tones' swing. Fix: R_D 250 ohm, which holds R_D (1.2 I1 + 0.4 mA) within the stack at the hot
+low-supply corners, with g kept by a wider M3 (85 um at 1.14 mA). IIP3 is now -9.3 dBm there.
+
+## NF 3.93 dB at ss_hot after R_D fell to 220 ohm
+Cause: R_D's noise reaches the output uncancelled with a share of 4 (Rs/R_D) (g/(g+h))^2, and M3's
+noise grows as 1/(g R_D), so a smaller R_D cost 0.3 dB. Mp's stronger degeneration for D1 cost
+another 0.2 dB. Fix: R_D 250 ohm, and h raised from 1.4 to 1.7 with M2 480 um, since every noise
+current at the output is divided by (h + g)^2; C2 24.4 pF for the band's low edge. Worst NF 3.50 dB.
+
+## vcp at 4.5 mV at ss_hot with code 111 (first cut, review finding D1)
+Cause: Mp (480 um with 50 ohm) needed more gate drive than the supply leaves, so the amplifier's
+output device left saturation. Doubling Mp alone gained 10 to 55 mV, since the 0.3 V across the
+degeneration dominated. Fix: Mp 1920 um with 28 ohm, vcp 0.26 V or more at every corner, crossing
+and code.
+
+## S11 read through the 2 nF DC blocks (review finding D6)
+Cause: the bench took S11 from the source's voltage, so the DC blocks sat inside the 50 ohm
+reference and the figure was off by -0.72 to +0.45 dB. Fix: 0 V probes at the pins and S11 from
+the pins' impedance, v(inp,inn) over the differential pin current.
+
+## Band edges not evaluated (review finding D5)
+Cause: `.meas from=54e6 to=882e6` on a 40-a-decade grid from 10 MHz sees only 56.2 to 841.4 MHz,
+and it does not interpolate. Fix: the band rows take a 1 MHz linear sweep from 54 to 882 MHz, so
+both edges are sweep points; the decade sweep remains for the curves and the -3 dB frequency.
+
+## Common-mode loop phase margin 39 deg after Mp grew fourfold
+Cause: the larger Mp gates load the amplifier's second stage, so its pole (gm6 over the capacitance
+at vcp) fell to about 20 MHz, near the 10 to 17 MHz unity gain. Fix: M7 at four times ibn so gm6
+about doubles, Cc 2 to 4 pF, Rz 2.1 to 2.6 kohm for a left-half-plane zero near 21 MHz. Worst
+margin 74 deg over every corner, crossing and trim end.
+
+## Output common mode 3.5 mV above vcmref at ff_hot
+Cause: M6 ran at about 0.3 of the mirror's current density, so its VGS sat up to 65 mV below MNA's.
+Fix: M6 at L = 1 um and three quarters of the mirror's density; the error is -0.5 to +1.3 mV.
+
+## Start-up 3.7 % at ss_cold with the 0.1 us ramp (review finding D3)
+Cause: the CG drain follows the M1 gate's decay (tau_g about 0.23 us at ss_cold) and kicks M3's gate
+through C3, whose network had nearly the same time constant, so M3's gate error decayed slowly and
+was amplified. vb3 and vg had settled by 0.5 us. Fix: a copy of each FVF shunt current into its
+replica node gives vb2 and vb3 a negative output resistance of 0.4 to 0.6 of the gate resistor pair,
+which shortens the common-mode time constant of the gate networks and leaves their differential
+noise alone; R3 30 to 20 kohm. Worst 0.36 %.
+
+## Negative common-mode conductance at the pins (review finding D9)
+Cause: vw and vcas looked inductive near 10 MHz, and with the coupling capacitors the pins' Re(Ycm)
+fell to -1.07 mS at ff_hot. A negative output resistance tried on vg made it worse (-7.3 mS at
+3 to 6 MHz) and once latched vg at 0 V at the ff corners. Fix: 8.4 pF on vw and on vcas, nothing
+added on vg; Re(Ycm) at least 0.98 mS at every corner and crossing.
+
+## Bias node s1 at -3.2 V on the fast ramp (review finding D10)
+Cause: the node between the two series start-up pull-ups floated. Fix: one 0.15/20 um device.
+
+## M3's replica current off by +19 % at ss_cold with the shunt copy
+Cause: the copy's standing current was the difference of an L = 1 um pMOS source and L = 2 um nMOS
+sinks mirrored from an L = 1 um diode. Fix: the FVF sinks mirror their own 2 um diode; within 5 %.
+
+## FVF sinks out of saturation and offsets up to 11.6 mV
+Fix: 64 um level-shift and follower devices, 4.9 uA sinks and lower-density cascodes. Left: XML2
+5 mV below VDSAT at fs_hot_lowv, the replica cascodes 5 and 8 mV below at ff_hot, offsets 1.2 to
+5.6 mV.
+
+## The M2 and M3 spread did not halve with replicas of twice the area (review finding D8)
+Cause: the replicas' own threshold mismatch still dominates (4.2 mV, 5.5 % of I2), then the
+reference (2.2 %) and the M2 and M3 side itself (2.3 %). Halving the replica term needs about
+330 uA more for M2 alone, beyond the bias block's budget. Not mended; the spread is recorded.
+

@@ -1,0 +1,60 @@
+# LNA core (kutal_cg, kutal_sum, kutal_core)
+
+The core is the input stage kutal_cg and the summing stage kutal_sum with its loads R_L. It is the
+block that is drawn and extracted. The peaking coils, the bias generator and the common-mode
+amplifier sit around it in kutal_lna.
+
+## Input stage
+
+Each input pMOS M1 takes its own pin on its source. The opposite pin drives its gate through C_g
+and its own n-well through C_w, so the stage transconductance is
+
+    Gm = gm1 (1 + k_g) + gmb1 (1 + k_w)
+
+with k_g and k_w the shares of the opposite pin that reach the gate and the well. The 25 ohm match
+needs Gm = 40 mS a side. A pMOS cascode M1c holds M1's drain still, so C_gd1 and C_db1 see a
+Miller factor near 2 instead of R_D/Rs, and the coupling capacitors stay a few times the gate and
+well loads. M1 and M1c of one side share an n-well (wp, wn) of their own, biased from vw through
+rhigh with a forward body bias of 0.26 to 0.31 V, so the well current stays in nanoamperes.
+
+At tt, code 100, M1 runs at 1.52 mA with gm1 = 16.0 mS and gmb1 = 3.2 mS, and k_g = 0.95, k_w =
+0.96 at 400 MHz, so Gm = 37.4 mS against the 40 mS of a perfect match (`make optable`). S11 over
+the band is set by the pin capacitance and the choke more than by Gm.
+
+The CG drain carries M1's current and the signal. The stack from the pin (about vdd less 10 mV of
+choke drop) to the drain must hold M1 and M1c in saturation at the hot low-supply corners with
+code 111 (20 % more current) and the two -30 dBm tones of the IIP3 row, which put 0.4 mA peak into
+each source:
+
+    R_D (1.2 I1 + 0.4 mA) <= 1.067 V - 2 VDSAT
+
+R_D = 250 ohm meets it with I1 up to 1.9 mA. A lower R_D would cost noise, because R_D's noise
+reaches the output uncancelled with a share of 4 (Rs/R_D) (g/(g+h))^2 of the source's.
+
+## Summing stage and noise cancellation
+
+M3 amplifies the CG drain and M2 the pin, and both sum into the output. M1's channel noise moves the
+pin and the CG drain in opposite sign, so it cancels when h = g, with h = gm2 Rs and g = gm3 R_D.
+The gain from the pin to the output is (gm2 + gm3 R_D/Rs) R_out. Every noise current at the output
+(M2, M3, R_D through M3, Mp with its degeneration, R_L and the mixer) is divided by (h + g)^2, so the
+design raises both. It takes h = 1.7 (M2 480 um at 5.2 mA, gm2 = 67 mS) and g = 3.4 (M3 85 um at
+1.14 mA, gm3 = 13.5 mS), which leaves M1's noise partly cancelled.
+
+M2 and M3 are AC-coupled and biased through rhigh from vb2 and vb3, the replicas in kutal_bias. A
+resistor behind a coupling capacitor adds noise as 1/(R C^2) and settles as R C, so the noise at 54
+MHz is won with capacitance (C2 = 24.4 pF). The networks settle in sequence on a fast supply ramp,
+and their time constants at ss_cold stay within the start-up chain: tau_g = 0.24 us, tau_w = 0.25
+us, tau_2 = 0.28 us and tau_3 = 0.21 us (`make optable`, coupling bench).
+
+The outputs carry no DC into the load. The rppd-degenerated pMOS sources Mp supply M2 and M3, and the
+common-mode loop drives their gate vcp to hold the centre tap at vcmref. Mp is 1920 um wide with 28
+ohm of degeneration, so vcp stays at 0.26 V or more at every corner, crossing and trim code and the
+amplifier's output device stays saturated. The degeneration drops 0.18 V at tt and keeps Mp's noise
+near that of a resistor.
+
+## Capacitors
+
+Every coupling capacitor is written as cap_cmim units of 52 x 52 um (4.06 pF), each within the
+5625 um^2 of rule MIM.g, as the layout draws them: C_g and C_w three units each, C2 six and C3 one,
+so 26 units and 70,300 um^2 in the core against a budget of 0.1 mm^2. The top plate is the first
+terminal.
