@@ -3,6 +3,7 @@
 #   make test         the measurement scripts' unit tests
 #   make signoff      the whole sign-off run, as CI does
 #   make bench-NAME   one bench at the typical corner; make corners-NAME at the five corners
+#   make layout       the drawn core's GDS; make extract its extracted netlist (layout/layout.mk)
 #   make sweeps       every recorded run below, each into doc/results/
 CONFIG   := signoff/kutal.toml
 SWEEPS   := sweeps/sweeps.toml
@@ -16,14 +17,17 @@ TABLE    := $(PYTHON) tools/sweeptable.py
         $(addprefix bench-,$(BENCHES)) $(addprefix corners-,$(BENCHES)) clean
 all: test typical
 
+include layout/layout.mk
+
 typical:
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout extract
 	signoff run $(CONFIG)
+	signoff run signoff/kutal_core.toml
 
 $(addprefix bench-,$(BENCHES)): bench-%:
 	signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/bench-$*
@@ -49,7 +53,7 @@ trim-steps:
 
 crossings:
 	signoff sim $(SWEEPS) $(BENCHES) --corner $(CROSSING) --samples 0 --out build/crossings
-	$(TABLE) build/crossings --out doc/results/crossings.md --title "Every bench at the crossings (schematic)" \
+	$(TABLE) build/crossings --out doc/results/crossings.md --title "Every bench at the crossings (core extracted, start-up on the schematic)" \
 	  --command "signoff sim $(SWEEPS) $(BENCHES) --corner $(CROSSING) --samples 0"
 
 trim-ends:
@@ -69,7 +73,7 @@ iip3-level:
 
 mismatch30:
 	signoff sim $(CONFIG) ac noise cmloop --corner tt --samples 30 --out build/mismatch30
-	$(TABLE) build/mismatch30 --out doc/results/mismatch30.md --title "30 fixed-seed mismatch samples at tt (schematic)" \
+	$(TABLE) build/mismatch30 --out doc/results/mismatch30.md --title "30 fixed-seed mismatch samples at tt (core extracted)" \
 	  --command "signoff sim $(CONFIG) ac noise cmloop --corner tt --samples 30"
 
 ycm:

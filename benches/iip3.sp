@@ -7,6 +7,9 @@
 .param f1=400e6
 .param pin_dbm=-30
 .param vtone={sqrt(8 * 50 * 1e-3 * 10**(pin_dbm/10))}
+* largest step: 36 points a cycle of the upper IM3 product, within the IIP3 script's 1/32
+.param tmax={1 / (36 * (f1 + 40e6))}
+.csparam tmax={tmax}
 Vdd vdd 0 {vdd}
 Vemf emf e2 dc 0 sin(0 {vtone} {f1})
 Vemf2 e2 0 dc 0 sin(0 {vtone} {f1 + 20e6})
@@ -18,7 +21,7 @@ echo "supply current at the operating point: $&idd_op A"
 if idd_op < 1e-3
   echo "no raw written: the operating point draws less than 1 mA, so the bias did not start there"
 else
-  tran 20p 800n 0 20p
+  tran $&tmax 500n 0 $&tmax
   let vout = v(outp) - v(outn)
   write iip3.raw vout
 end

@@ -1,7 +1,8 @@
 * KUTAL opcheck: the operating point is a converged DC solution
 * A transient started from the .op solution, with no signal, must stay where it began; a point
 * that only looked solved would drift. The bias nodes, the CG drains and the output common mode are
-* compared at 10 us, and the voltage across every rhigh behind a coupling capacitor is printed.
+* compared at 10 us. Only nets of the core's own level are probed, since the extracted core keeps
+* no others.
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2
@@ -9,7 +10,7 @@ Vdd vdd 0 {vdd}
 Vemf emf 0 dc 0
 Xlna inp inn outp outn trim2 trim1 trim0 vdd 0 kutal_lna
 .control
-set nodes = ( xlna.xloop.vg xlna.xloop.vw xlna.xloop.vcas xlna.xloop.vb2 xlna.xloop.vb3 xlna.vcp xlna.xloop.xsup.ctr xlna.xloop.xcore.dp xlna.xloop.xcore.dn xlna.xloop.xcore.wp xlna.xloop.xcore.xsum.g2p xlna.xloop.xcore.xsum.g3p outp outn )
+set nodes = ( xlna.xloop.vg xlna.xloop.vw xlna.xloop.vcas xlna.xloop.vb2 xlna.xloop.vb3 xlna.vcp xlna.xloop.xsup.ctr xlna.xloop.xcore.dp xlna.xloop.xcore.dn xlna.xloop.xcore.wp xlna.xloop.xcore.wn outp outn )
 op
 let v_op = vector(14)
 let k = 0
@@ -17,14 +18,12 @@ foreach x $nodes
   let v_op[k] = v($x)
   let k = k + 1
 end
-let r2_v = v(xlna.xloop.xcore.xsum.g2p) - v(xlna.xloop.vb2)
-let r3_v = v(xlna.xloop.xcore.xsum.g3p) - v(xlna.xloop.vb3)
 let rw_v = v(xlna.xloop.xcore.wp) - v(xlna.xloop.vw)
 let idd_op = -i(vdd)
 setplot const
 let v_op = op1.v_op
 let idd_op = op1.idd_op
-echo "voltage across rhigh at the .op: R2 $&op1.r2_v V, R3 $&op1.r3_v V, R_w $&op1.rw_v V"
+echo "voltage across R_w at the .op: $&op1.rw_v V"
 
 tran 10n 10u
 let drift = 0 * const.v_op

@@ -8,7 +8,7 @@
 .csparam tramp={tramp}
 Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Vemf emf 0 dc 0
-Xcg  inp inn dp dn wp wn vg vw vcas 0 kutal_cg
+Xcg  inp inn dp dn wp wn vg vw vcas vdd 0 kutal_cg
 Xsum inp inn dp dn outp outn lp ln vb2 vb3 vcp vdd 0 kutal_sum
 Xsup lp ln vg vw vcas vb2 vb3 vcp trim2 trim1 trim0 vdd 0 kutal_support
 .control

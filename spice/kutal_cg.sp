@@ -1,5 +1,5 @@
 * kutal_cg: body-driven, capacitively cross-coupled common-gate pMOS input stage
-.subckt kutal_cg inp inn dp dn wp wn vg vw vcas vss
+.subckt kutal_cg inp inn dp dn wp wn vg vw vcas vdd vss
 
 * positive half: source on inp, gate and well driven from inn
 XM1p  xp gp inp wp sg13_lv_pmos w=200u l=0.13u ng=40 ; 1.5 mA: gm 16.0 mS and gmb 3.2 mS give Gm 37 mS with k_g, k_w near 0.95 (25 ohm match); minimum L for fT
@@ -10,6 +10,7 @@ XCgp3 inn gp cap_cmim w=52u l=52u
 XCwp1 inn wp cap_cmim w=52u l=52u ; C_w 3 units, 12.2 pF: k_w 0.96 against the well and junction load
 XCwp2 inn wp cap_cmim w=52u l=52u
 XCwp3 inn wp cap_cmim w=52u l=52u
+XDgp  gp vdd dpantenna w=0.78u l=0.78u ; protects M1's gate: the C_g plates on gp hold 1.7 times the metal that rule Ant.b allows without a diode; p+ in an n-well at vdd, since the kit's dantenna stalls ngspice's transient
 XRgp  gp vg vss rhigh w=1u l=8u ; 11.5 kohm: tau_g 0.16 us at tt, 0.24 us at ss_cold, within the start-up chain; its noise cancels with M1's
 XRwp  wp vw vss rhigh w=1u l=8.4u ; 12 kohm: tau 0.16 us at tt, 0.25 us at ss_cold; carries the nA forward well current
 XRDp  dp vss vss rppd w=4u l=3.58u ; R_D 250 ohm: R_D*(1.2*I1 + 0.4 mA) leaves M1 and M1c their VDSAT at the hot low-supply corners with code 111 and the IIP3 tones
@@ -23,15 +24,8 @@ XCgn3 inp gn cap_cmim w=52u l=52u
 XCwn1 inp wn cap_cmim w=52u l=52u ; as XCwp1
 XCwn2 inp wn cap_cmim w=52u l=52u
 XCwn3 inp wn cap_cmim w=52u l=52u
+XDgn  gn vdd dpantenna w=0.78u l=0.78u ; as XDgp
 XRgn  gn vg vss rhigh w=1u l=8u ; as XRgp
 XRwn  wn vw vss rhigh w=1u l=8.4u ; as XRwp
 XRDn  dn vss vss rppd w=4u l=3.58u ; as XRDp
-
-* estimated wire loads until the core is drawn
-XWip inp vss cparasitic c=60f ; pin to source fingers and the cross-coupling caps
-XWin inn vss cparasitic c=60f
-XWgp gp vss cparasitic c=20f ; gate strap
-XWgn gn vss cparasitic c=20f
-XWdp dp vss cparasitic c=30f ; CG drain to R_D and the summing stage
-XWdn dn vss cparasitic c=30f
 .ends kutal_cg

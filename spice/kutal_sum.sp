@@ -11,6 +11,8 @@ XC2p4 inp g2p cap_cmim w=52u l=52u
 XC2p5 inp g2p cap_cmim w=52u l=52u
 XC2p6 inp g2p cap_cmim w=52u l=52u
 XC3p  dp g3p cap_cmim w=52u l=52u ; C3 one unit, 4.06 pF: k3 0.96 into M3's gate
+XD2p  g2p vdd dpantenna w=0.78u l=0.78u ; protects M2's gate against the C2 plates (rule Ant.b)
+XD3p  g3p vdd dpantenna w=0.78u l=0.78u ; protects M3's gate against the C3 plate (rule Ant.b)
 XR2p  g2p vb2 vss rhigh w=1u l=4.55u ; 6.6 kohm: tau2 0.18 us at tt, 0.28 us at ss_cold, within the start-up chain
 XR3p  g3p vb3 vss rhigh w=1u l=14u ; 20 kohm: with the negative output resistance of vb3 the CG drain's power-up kick on M3's gate settles by ramp + 2 us at ss_cold
 XMpp  outp vcp sp vdd sg13_lv_pmos w=1920u l=0.13u ng=192 ; supplies M2 + M3 (6.4 mA at tt) with vcp at 0.26 V or more at every corner, crossing and code; 10 um fingers
@@ -27,17 +29,11 @@ XC2n4 inn g2n cap_cmim w=52u l=52u
 XC2n5 inn g2n cap_cmim w=52u l=52u
 XC2n6 inn g2n cap_cmim w=52u l=52u
 XC3n  dn g3n cap_cmim w=52u l=52u ; as XC3p
+XD2n  g2n vdd dpantenna w=0.78u l=0.78u ; as XD2p
+XD3n  g3n vdd dpantenna w=0.78u l=0.78u ; as XD3p
 XR2n  g2n vb2 vss rhigh w=1u l=4.55u ; as XR2p
 XR3n  g3n vb3 vss rhigh w=1u l=14u ; as XR3p
 XMpn  outn vcp sn vdd sg13_lv_pmos w=1920u l=0.13u ng=192 ; as XMpp
 XRpn  vdd sn vss rppd w=30u l=3u ; as XRpp
 XRLn  outn ln vss rppd w=8u l=2.8u ; as XRLp
-
-* estimated wire loads until the core is drawn
-XWop outp vss cparasitic c=50f ; output bus to the load and the mixer
-XWon outn vss cparasitic c=50f
-XW2p g2p vss cparasitic c=20f
-XW2n g2n vss cparasitic c=20f
-XW3p g3p vss cparasitic c=15f
-XW3n g3n vss cparasitic c=15f
 .ends kutal_sum
