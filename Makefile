@@ -12,6 +12,7 @@ CORNERS  := tt,ss_hot,ss_cold,ff_hot,ff_cold
 CROSSING := ss_cold_fastpas,ff_hot_lowv_fastpas,ff_cold_lowv,ss_cold_highv,sf_hot_lowv,fs_hot_lowv,tt_lowv,tt_highv
 PYTHON   ?= python3
 TABLE    := $(PYTHON) tools/sweeptable.py
+COMMA    := ,
 
 .PHONY: all typical test signoff plots sweeps optable trim-steps crossings trim-ends iip3-band iip3-level mismatch30 ycm bias-nodes \
         $(addprefix bench-,$(BENCHES)) $(addprefix corners-,$(BENCHES)) clean
@@ -19,7 +20,7 @@ all: test typical
 
 include layout/layout.mk
 
-typical:
+typical: extract
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
 
 test:
@@ -29,62 +30,58 @@ signoff: layout extract
 	signoff run $(CONFIG)
 	signoff run signoff/kutal_core.toml
 
-$(addprefix bench-,$(BENCHES)): bench-%:
+$(addprefix bench-,$(BENCHES)): bench-%: extract
 	signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/bench-$*
 
-$(addprefix corners-,$(BENCHES)): corners-%:
+$(addprefix corners-,$(BENCHES)): corners-%: extract
 	signoff sim $(CONFIG) $* --corner $(CORNERS) --samples 0 --out build/corners-$*
 
-plots:
+plots: extract
 	$(PYTHON) tools/plots.py --out doc/img
 
-# recorded runs
+# recorded runs: $(call sweep,signoff sim arguments,folder,results file,title)
+# The table is written even when a run fails, so that the failure is recorded, and the target
+# then fails with the run's status.
+define sweep
+	signoff sim $(1) --out build/$(2); status=$$?; \
+	$(TABLE) build/$(2) --out doc/results/$(3).md --title "$(4)" --command "signoff sim $(1)" && exit $$status
+endef
+SIX      := $(CORNERS),ff_hot_lowv
+CODES    := 0,1,2,3,4,5,6,7
+TONES    := 60e6,200e6,400e6,600e6,860e6
+LEVELS   := -40,-35,-30,-25,-20
+RAMPS    := 1e-7,1e-5
+TRIMENDS := 0,7
+STEPCORN := tt,ss_cold,ff_hot
+
 sweeps: optable trim-steps crossings trim-ends iip3-band iip3-level mismatch30 ycm bias-nodes
 
 optable:
-	signoff sim $(SWEEPS) optable coupling --corner $(CORNERS),ff_hot_lowv --samples 0 --schematic --out build/optable
-	$(TABLE) build/optable --out doc/results/operating_point.md --title "Operating point and coupling of the core (schematic)" \
-	  --command "signoff sim $(SWEEPS) optable coupling --corner $(CORNERS),ff_hot_lowv --samples 0 --schematic"
+	$(call sweep,$(SWEEPS) optable coupling --corner $(SIX) --samples 0 --schematic,optable,operating_point,Operating point and coupling of the core (schematic))
 
 trim-steps:
-	signoff sim $(SWEEPS) optable --corner tt,ss_cold,ff_hot --samples 0 --schematic --at code=0,1,2,3,4,5,6,7 --out build/trim-steps
-	$(TABLE) build/trim-steps --out doc/results/trim_steps.md --title "Operating point at every trim code (schematic)" \
-	  --command "signoff sim $(SWEEPS) optable --corner tt,ss_cold,ff_hot --samples 0 --schematic --at code=0,1,2,3,4,5,6,7"
+	$(call sweep,$(SWEEPS) optable --corner $(STEPCORN) --samples 0 --schematic --at code=$(CODES),trim-steps,trim_steps,Operating point at every trim code (schematic))
 
-crossings:
-	signoff sim $(SWEEPS) $(BENCHES) --corner $(CROSSING) --samples 0 --out build/crossings
-	$(TABLE) build/crossings --out doc/results/crossings.md --title "Every bench at the crossings (core extracted, start-up on the schematic)" \
-	  --command "signoff sim $(SWEEPS) $(BENCHES) --corner $(CROSSING) --samples 0"
+crossings: extract
+	$(call sweep,$(SWEEPS) $(BENCHES) --corner $(CROSSING) --samples 0,crossings,crossings,Every bench at the crossings (core extracted and start-up on the schematic))
 
-trim-ends:
-	signoff sim $(SWEEPS) startup ac noise --corner $(CORNERS) --samples 0 --at code=0,7 --out build/trim-ends
-	$(TABLE) build/trim-ends --out doc/results/trim_ends.md --title "Trim codes 000 and 111 (schematic)" \
-	  --command "signoff sim $(SWEEPS) startup ac noise --corner $(CORNERS) --samples 0 --at code=0,7"
+trim-ends: extract
+	$(call sweep,$(SWEEPS) startup ac noise --corner $(CORNERS) --samples 0 --at code=$(TRIMENDS),trim-ends,trim_ends,Trim codes 000 and 111 (core extracted and start-up on the schematic))
 
-iip3-band:
-	signoff sim $(SWEEPS) iip3_band --corner $(CORNERS) --samples 0 --at f1=60e6,200e6,400e6,600e6,860e6 --out build/iip3-band
-	$(TABLE) build/iip3-band --out doc/results/iip3_band.md --title "IIP3 across the band, tones f1 and f1 + 20 MHz (schematic)" \
-	  --command "signoff sim $(SWEEPS) iip3_band --corner $(CORNERS) --samples 0 --at f1=60e6,200e6,400e6,600e6,860e6"
+iip3-band: extract
+	$(call sweep,$(SWEEPS) iip3_band --corner $(CORNERS) --samples 0 --at f1=$(TONES),iip3-band,iip3_band,IIP3 across the band with tones at f1 and f1 + 20 MHz (core extracted))
 
-iip3-level:
-	signoff sim $(SWEEPS) iip3_level --corner $(CORNERS) --samples 0 --at pin_dbm=-40,-35,-30,-25,-20 --out build/iip3-level
-	$(TABLE) build/iip3-level --out doc/results/iip3_level.md --title "IIP3 against tone level, 400 and 420 MHz (schematic)" \
-	  --command "signoff sim $(SWEEPS) iip3_level --corner $(CORNERS) --samples 0 --at pin_dbm=-40,-35,-30,-25,-20"
+iip3-level: extract
+	$(call sweep,$(SWEEPS) iip3_level --corner $(CORNERS) --samples 0 --at pin_dbm=$(LEVELS),iip3-level,iip3_level,IIP3 against tone level at 400 and 420 MHz (core extracted))
 
-mismatch30:
-	signoff sim $(CONFIG) ac noise cmloop --corner tt --samples 30 --out build/mismatch30
-	$(TABLE) build/mismatch30 --out doc/results/mismatch30.md --title "30 fixed-seed mismatch samples at tt (core extracted)" \
-	  --command "signoff sim $(CONFIG) ac noise cmloop --corner tt --samples 30"
+mismatch30: extract
+	$(call sweep,$(CONFIG) ac noise cmloop --corner tt --samples 30,mismatch30,mismatch30,30 fixed-seed mismatch samples at tt (core extracted))
 
-ycm:
-	signoff sim $(SWEEPS) ycm --corner $(CORNERS),ff_hot_lowv,$(CROSSING) --samples 0 --out build/ycm
-	$(TABLE) build/ycm --out doc/results/ycm.md --title "Common-mode input admittance of the pins, chokes removed (schematic)" \
-	  --command "signoff sim $(SWEEPS) ycm --corner $(CORNERS),ff_hot_lowv,$(CROSSING) --samples 0"
+ycm: extract
+	$(call sweep,$(SWEEPS) ycm --corner $(SIX)$(COMMA)$(CROSSING) --samples 0,ycm,ycm,Common-mode input admittance of the pins with the chokes removed (core extracted))
 
-bias-nodes:
-	signoff sim $(SWEEPS) bias_nodes --corner $(CORNERS),ff_hot_lowv --samples 0 --at tramp=1e-7,1e-5 --out build/bias-nodes
-	$(TABLE) build/bias-nodes --out doc/results/bias_nodes.md --title "Extremes of the bias nodes through a supply ramp (schematic)" \
-	  --command "signoff sim $(SWEEPS) bias_nodes --corner $(CORNERS),ff_hot_lowv --samples 0 --at tramp=1e-7,1e-5"
+bias-nodes: extract
+	$(call sweep,$(SWEEPS) bias_nodes --corner $(SIX) --samples 0 --at tramp=$(RAMPS),bias-nodes,bias_nodes,Extremes of the bias nodes through a supply ramp (core extracted))
 
 clean:
 	rm -rf build

@@ -4,9 +4,11 @@ KUTAL review table
 Every finding of the reviews of the plan (R1-R11, S1-S3, P1-P5) and of the first cut (D1-D15),
 with its failing case, its severity, the fix or the reason for none, and the test or run that
 covers it with what that run shows today. "Row" means a row of ``signoff/kutal.toml``, run whole in
-CI by ``signoff run``. "Run" means a Makefile target whose tables are in ``doc/results/``. The
-figures below are from the run of ``signoff run signoff/kutal.toml`` of 2026-12-23 and from the
-recorded runs named beside them, all on the schematic with estimated wire loads.
+CI by ``signoff run``. "Run" means a Makefile target whose tables are in ``doc/results/``. Row
+figures are from the run of ``signoff run signoff/kutal.toml`` of 2026-12-23 with the core drawn
+and extracted (the bias generator and the common-mode amplifier on their schematics, and the
+start-up deck on the core's schematic). Figures of the recorded runs say which netlist they rest
+on.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +31,7 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - cmloop prints vcm_out and quad_vov_v at every corner; gain, nf and iip3 rows at ss_cold
      - output common mode 0.278-0.331 V over the six corners; least quad overdrive 0.212 V at
        ss_cold and 0.181 V at ss_cold_fastpas code 111 (``make crossings``); at ss_cold gain
-       15.97 dB, NF 2.76 dB, IIP3 -4.46 dBm
+       15.17 dB, NF 2.79 dB, IIP3 -4.59 dBm
    * - R2
      - Miller multiplication of C_gd1 and C_db1
      - without a cascode, caps large enough for the coupling load each pin with 4-7 pF and S11 at
@@ -37,22 +39,22 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - serious
      - pMOS cascode M1c; Gm = gm1(1+k_g) + gmb1(1+k_w); pin capacitance budget 3 pF
      - s11 row at ff_cold and ss_hot; k_g and k_w from the coupling bench (``make optable``)
-     - S11 -13.22 dB at ff_cold, -12.88 dB at ss_hot, worst -12.35 dB at ff_hot; k_g 0.95 and
-       k_w 0.96 at 400 MHz, tt
+     - S11 -12.40 dB at ff_cold, -12.22 dB at ss_hot, worst -11.55 dB at ff_hot; k_g 0.95 and
+       k_w 0.96 at 400 MHz, tt (schematic)
    * - R3
      - Wrong headroom bound on the CG drain
      - I1 R_D held to 0.35 V cost 0.3 dB of NF through R_D
      - moderate
      - Bound replaced by the stack rule of P1
      - iip3 row at every corner; operating point (``make optable``)
-     - IIP3 -8.78 dBm at worst (ff_hot_lowv), -3.40 dBm at tt; CG drain 0.38 V at tt
+     - IIP3 -8.05 dBm at worst (ff_hot_lowv), -1.98 dBm at tt; CG drain 0.38 V at tt
    * - R4
      - Start-up figure blind to the input stage
      - an 8 mV error on vg moves each I1 by 10 % while the total supply moves 1.7 %
      - serious
      - The figure takes the worst of the reference, every M1, M2, M3 and Mp current and the supply
      - startup and startup_mismatch rows, both ramps
-     - worst 0.311 % (ss_cold, 0.1 us ramp); over 10 samples at the 10 us ramp at most
+     - worst 0.307 % (ss_cold, 0.1 us ramp); over 10 samples at the 10 us ramp at most
        2.5e-5 %
    * - R5
      - Well-current row can't be judged as written
@@ -68,8 +70,8 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - Large C and small R, R·C within the chained budget of P2, no timed switches, 2 nF bench DC
        block
      - startup row at the 10 us ramp on ss_cold; nf row at 54 MHz
-     - startup 0.00092 % at ss_cold with the 10 us ramp; the NF maximum sits at 54 MHz at every
-       corner, 3.49 dB at worst
+     - startup 0.0009 % at ss_cold with the 10 us ramp; the NF maximum sits at 54 MHz at every
+       corner, 3.53 dB at worst
    * - R7
      - Swapped CM amplifier inputs can pass the phase-margin row
      - T becomes -T, so a 65 deg loop reads 245 deg
@@ -83,7 +85,7 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - moderate
      - Sweep to 10 GHz, f3db_hi_ghz in may_fail, used by no other line
      - ac bench at ff_cold
-     - gain 17.57 dB, S11 -13.22 dB and f3db 1.75 GHz at ff_cold
+     - gain 16.89 dB, S11 -12.40 dB and f3db 1.47 GHz at ff_cold
    * - R9
      - Trim and logic never simulated
      - the model's trim input comes from no run and start-up at codes 000 and 111 is never run
@@ -92,23 +94,23 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
        recorded; model and logic with their own issue
      - rows cm_loop_pm_trim, cm_gate, startup_trim, gain_code111, iip3_code111; ``make
        trim-ends``
-     - met: phase margin at least 81.0 deg, vcp at least 0.280 V, start-up at most 0.36 %; at
-       the trim ends gain at least 14.34 dB and NF at most 3.79 dB (ss_hot code 000); the model
-       and the logic stand in signoff/pending
+     - met: phase margin at least 81.9 deg, vcp at least 0.280 V, start-up at most 0.36 %; at
+       the trim ends (``make trim-ends``, core extracted) gain at least 13.52 dB and NF at most
+       3.83 dB (ss_hot code 000); the model and the logic stand in signoff/pending
    * - R10
      - CM loop through M2's gate RC can't be compensated
      - the RC pole at 80-220 kHz needs about 20 nF of compensation
      - serious
      - Resolved by R1: the loop drives Mp only
      - cm_loop_pm at ff_hot and ss_cold; startup row
-     - 88.7 deg at ff_hot, 85.4 deg at ss_cold
+     - 89.0 deg at ff_hot, 86.3 deg at ss_cold
    * - R11
      - NF budgeted only at 400 MHz typical
      - at 882 MHz, ss_hot, NF 3.7-3.9 dB before extraction
      - serious
      - Second budget point at 882 MHz, ss_hot
      - nf row at ss_hot; NF curves in the datasheet
-     - 3.49 dB at ss_hot (its maximum, at 54 MHz)
+     - 3.53 dB at ss_hot (its maximum, at 54 MHz)
    * - S1
      - A start-up row that passes a bias that never starts
      - a dead reference reads 0 % error
@@ -140,7 +142,8 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - rows cm_gate (vcp at least 0.2 V at codes 000, 100, 111), cm_loop_pm_trim, startup_trim;
        ``make crossings``
      - vcp at least 0.280 V at the corners and 0.284 V at the crossings (fs_hot_lowv code 111);
-       phase margin at least 74.4 deg over corners, crossings and codes
+       phase margin at least 81.9 deg over corners and codes, and 75.6 deg over the crossings
+       (``make crossings``, core extracted)
    * - D2
      - IIP3 misses at ff, 1.08 V, 85 C with slow passives
      - -12.47 dBm; M1 and M1c below VDSAT there
@@ -148,7 +151,8 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - R_D 370 to 250 ohm by the stack rule, g kept by a wider M3; the crossing is the corner
        ff_hot_lowv of signoff/kutal.toml
      - iip3 row at ff_hot_lowv; iip3_code111
-     - -8.78 dBm at ff_hot_lowv, -9.53 dBm there at code 111; -7.91 dBm at ff_hot_lowv_fastpas
+     - -8.05 dBm at ff_hot_lowv and -8.88 dBm there at code 111; -8.00 dBm at the crossing
+       ff_hot_lowv_fastpas with code 111
    * - D3
      - The start-up figure leaves out M2 and M3
      - M3 2.44 % off at ramp + 2 us at ss_cold, kicked late through C3
@@ -156,15 +160,16 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - M2 and M3 in the figure (the deck builds its core from the schematics); vb2 and vb3 given
        a negative output resistance of 0.4-0.6 of their gate resistor pair; R3 20 kohm
      - startup and startup_trim rows at ss_cold, both ramps
-     - 0.311 % at ss_cold code 100 and 0.360 % at code 111 (0.1 us ramp), 3.69 % before the
+     - 0.307 % at ss_cold code 100 and 0.356 % at code 111 (0.1 us ramp), 3.69 % before the
        bias was mended
    * - D4
      - The coupling capacitors can't be drawn
      - 90 × 90 um caps against 5625 um² a device (MIM.g)
      - serious
      - Every capacitor written as 52 × 52 um units, repeated instances
-     - spice/kutal_cg.sp and spice/kutal_sum.sp; the core's DRC and LVS once drawn
-     - 26 units of 2704 um², 70,300 um² in all; the layout is not yet landed
+     - spice/kutal_cg.sp and spice/kutal_sum.sp; drc and lvs of ``signoff/kutal_core.toml``
+     - 26 units of 2704 um², 70,300 um² in all; no DRC error (KLayout deck, MIM.g included) and an
+       LVS match of 56 devices
    * - D5
      - The ac bench never evaluates the band edges
      - .meas from/to saw 56.2 to 841.4 MHz
@@ -179,7 +184,7 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - moderate
      - S11 from the pins' impedance, v(inp,inn) over the differential pin current
      - ac bench
-     - worst -12.35 dB (ff_hot)
+     - worst -11.55 dB (ff_hot)
    * - D7
      - NF is thin at the low band edge
      - 3.84 dB at ff, 1.08 V, 85 C with fast passives; M2's gate resistor adds 0.21 to F at
@@ -187,7 +192,8 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - moderate
      - C2 24.4 pF with R2 6.6 kohm (tau2 0.28 us at ss_cold); h raised to 1.7
      - nf row; ``make crossings``
-     - 3.49 dB at worst over the corners, 3.51 dB at ff_hot_lowv_fastpas
+     - 3.53 dB at worst over the corners (nf_core 3.53 dB at ss_hot) and 3.56 dB at the crossing
+       ff_hot_lowv_fastpas
    * - D8
      - M2's current spreads over mismatch
      - one of 30 samples at 4.2 mA against 5.15 mA
@@ -196,15 +202,16 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
        because the replica's own threshold still dominates and more area needs more current than
        the bias budget holds
      - ``make mismatch30``
-     - gain 16.65-18.08 dB (sigma 0.37 dB), NF 2.93-3.14 dB, S11 -13.64 to -13.20 dB, output
-       common mode 0.304-0.317 V over 30 samples
+     - gain 15.92-17.30 dB (sigma 0.32 dB), NF 2.94-3.18 dB, S11 -12.82 to -12.39 dB, output
+       common mode 0.302-0.322 V over 30 samples, core extracted
    * - D9
      - The pins' common-mode input conductance is negative at 8-16 MHz at the ff corners
      - -0.75 mS; vg and vw inductive
      - moderate
      - 8.4 pF decoupling on vw and on vcas in kutal_bias
      - ``make ycm``, 1 MHz to 10 GHz, corners and crossings
-     - least Re(Ycm) 0.98 mS (ff_hot, 8.3 MHz)
+     - least Re(Ycm) 1.19 mS (ss_cold_fastpas), core extracted; 0.98 mS at ff_hot on the
+       schematic before the core was drawn
    * - D10
      - A bias node swings to -3.2 V on the fast ramp
      - s1 between two series pull-ups
@@ -226,7 +233,7 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - minor
      - The warnings come from Newton iterates before gmin stepping; the solution itself holds
      - row op_converged: a 10 us transient from the .op, nodes and supply compared
-     - drift at most 1.6e-6 mV, supply 4e-7 %; no vmax warning with the mended core
+     - drift at most 2e-6 mV, supply 4e-7 %; no vmax warning with the mended core
    * - D13
      - The vcas sink has 5 mV above VDSAT at ss_hot
      - XMCS nearly in triode
@@ -240,37 +247,41 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - minor
      - Given in the datasheet
      - power bench at every corner (``make crossings`` and the corner run)
-     - 19.6 mW at tt, 31.9 mW at ff_hot
+     - 19.6 mW at tt, 31.9 mW at ff_hot (schematic)
    * - D15
      - IIP3 depends on the tone level
      - -6.1 / -8.0 / -9.2 dBm from -40 / -30 / -20 dBm tones
      - minor
      - The row's -30 dBm definition stands; the dependence is recorded
      - ``make iip3-level``
-     - at tt 1.25 / -3.40 / -8.21 dBm from -40 / -30 / -20 dBm tones
+     - at tt +1.56 / -1.98 / -7.80 dBm from -35 / -30 / -20 dBm tones (core extracted); the run
+       at -40 dBm gives no figure, its product only five times above the window's floor (a listed
+       miss of the recorded run)
    * - P1
      - The CG drain has no room for the IIP3 signal or code 111
      - the stack keeps 0.14-0.23 V on each peak against 2 × 0.2 V
      - serious
      - R_D (1.2 I1 + 0.4 mA) <= 1.067 V - 2 VDSAT at the hot low-supply corners
      - rows gain_code111 and iip3_code111 at ss_hot and ff_hot_lowv
-     - gain 17.76 and 18.28 dB, IIP3 -6.71 and -9.53 dBm
+     - gain 17.01 and 17.59 dB, IIP3 -5.99 and -8.88 dBm
    * - P2
      - The per-network R·C bound does not guarantee start-up
      - M3's gate 60 mV off at 2.1 us
      - serious
      - Chained budget at ss_cold; NF at 54 MHz through capacitance
      - startup row with M2 and M3 at ss_cold, both ramps; coupling bench
-     - 0.311 % and 0.00092 %; tau_g 0.24, tau_w 0.25, tau_2 0.28, tau_3 0.21 us at ss_cold
+     - 0.307 % and 0.0009 %; tau_g 0.24, tau_w 0.25, tau_2 0.28, tau_3 0.21 us at ss_cold
+       (schematic)
    * - P3
      - Device probes do not survive extraction
      - renumbered devices void the start-up and well rows
      - serious
      - Benches probe nets; the start-up deck builds its core from the schematics; the well deck
        reads the well resistor's voltage and a copy of it
-     - startup and well rows on the drawn core
-     - the well deck agrees with the old device probe to four digits (tt, ff_hot); the drawn core
-       is not landed yet
+     - startup, well and op_converged rows in the whole run with the core extracted
+     - all three give their figures (well current at most 0.013 uA); the well deck agreed with the
+       old device probe to four digits at tt and ff_hot on the schematic; op_converged first read
+       the gates of M2 and M3, lost them on the extracted core and now probes the core's own nets
    * - P4
      - Trim bit order and weights are never checked on transistors
      - 000, 100 and 111 read the same reversed
@@ -284,4 +295,4 @@ recorded runs named beside them, all on the schematic with estimated wire loads.
      - minor
      - ``taskset -c 0,1 bash .ci/run`` timed once and recorded in the README
      - the timed run
-     - not yet timed with the drawn core
+     - see the README's Set-up section

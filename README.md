@@ -24,37 +24,44 @@ hand-written SPICE on the kit's sg13_lv devices, rppd, rhigh and cap_cmim.
 
 ## Results
 
-From one whole run of `signoff run signoff/kutal.toml` (2026-12-23), **on the schematic** with
-estimated wire loads. Its verdict is SIGNOFF OPEN: every row that is built is met, and what is not
-built yet (the model, the control logic and its flow) stands in `signoff/pending`. Corners: tt
-(1.2 V, 27 C); ss at 1.08 V and ff at 1.32 V, each at -40 and 85 C; ff_hot_lowv (ff, 1.08 V, 85 C,
-slow passives).
+From one whole run of `signoff run signoff/kutal.toml` (2026-12-23) with **the core drawn and
+extracted** (layout/kutal_core.tcl, Magic's extraction with the input wells' capacitance); the bias
+generator and the common-mode amplifier are not drawn and run on their schematics, and the start-up
+row builds its core from the schematic, as the architecture allows. signoff labels such rows "on the
+schematic", because not every block is extracted. The verdict is SIGNOFF OPEN: every row that is
+built is met, and what is not built yet (the model, the control logic and its flow) stands in
+`signoff/pending`. `signoff run signoff/kutal_core.toml` ends SIGNOFF PASS: no DRC error, an LVS
+match, nf_core met at every corner and the merged-wells fault caught. Corners: tt (1.2 V, 27 C);
+ss at 1.08 V and ff at 1.32 V, each at -40 and 85 C; ff_hot_lowv (ff, 1.08 V, 85 C, slow passives).
 
 | row | limit | typical | worst (corner) |
 |---|---|---|---|
-| gain, least 54-882 MHz | ≥ 12 dB | 17.3 dB | 16.0 dB (ss_cold) |
-| NF, greatest 54-882 MHz | ≤ 4 dB | 3.01 dB | 3.49 dB (ss_hot, at 54 MHz) |
-| S11, greatest 54-882 MHz | ≤ -8 dB | -13.5 dB | -12.3 dB (ff_hot) |
-| IIP3, 400/420 MHz tones of -30 dBm | ≥ -12 dBm | -3.4 dBm | -8.8 dBm (ff_hot_lowv) |
-| CM loop phase margin, codes 000/100/111 | ≥ 55 deg | 89.1 deg | 81.0 deg (ss_cold, code 000) |
-| start-up error, 0.1 and 10 us ramps, codes 000/100/111 | ≤ 2 % | 0.0005 % | 0.36 % (ss_cold, 0.1 us, code 111) |
-| supply power (row at typical only) | ≤ 28 mW | 19.6 mW | 31.9 mW at ff_hot |
+| gain, least 54-882 MHz | ≥ 12 dB | 16.6 dB | 15.2 dB (ss_cold) |
+| NF, greatest 54-882 MHz (also nf_core) | ≤ 4 dB | 3.05 dB | 3.53 dB (ss_hot, at 54 MHz) |
+| S11, greatest 54-882 MHz | ≤ -8 dB | -12.6 dB | -11.6 dB (ff_hot) |
+| IIP3, 400/420 MHz tones of -30 dBm | ≥ -12 dBm | -2.0 dBm | -8.1 dBm (ff_hot_lowv) |
+| CM loop phase margin, codes 000/100/111 | ≥ 55 deg | 89.6 deg | 81.9 deg (ss_cold, code 000) |
+| start-up error, 0.1 and 10 us ramps, codes 000/100/111 (core schematic) | ≤ 2 % | 0.0005 % | 0.36 % (ss_cold, 0.1 us, code 111) |
+| supply power (row at typical only) | ≤ 28 mW | 19.6 mW | |
 | n-well current at 85 C | ≤ 1 uA | 0.010 uA | 0.013 uA (ff_hot) |
-| whole circuit from power-up, 400 MHz gain | ≥ 12 dB | 18.2 dB | 17.2 dB (ss_cold) |
-| gain, NF over 10 mismatch samples (tt) | ≥ 12 dB, ≤ 4 dB | | 16.7 dB, 3.11 dB |
+| whole circuit from power-up, 400 MHz gain | ≥ 12 dB | 17.8 dB | 16.8 dB (ss_cold) |
+| gain and IIP3 at code 111, ss_hot and ff_hot_lowv | ≥ 12 dB, ≥ -12 dBm | | 17.0 dB, -8.9 dBm |
+| gain, NF over 10 mismatch samples (tt) | ≥ 12 dB, ≤ 4 dB | | 16.0 dB, 3.15 dB |
 | start-up over 10 mismatch samples (tt, 10 us) | ≤ 2 % | | 2.5e-5 % |
-| stretch: upper -3 dB frequency | ≥ 1.1 GHz | 1.59 GHz | 1.39 GHz (ss_cold) |
-| stretch: NF at 400 MHz, typical | ≤ 2.8 dB | 2.48 dB | |
+| stretch: upper -3 dB frequency | ≥ 1.1 GHz | 1.34 GHz | 1.18 GHz (ss_cold) |
+| stretch: NF at 400 MHz, typical | ≤ 2.8 dB | 2.54 dB | |
 | model gain against transistors | ≤ 0.5 dB | not built yet | |
 | control logic bench, reset, flow | 0 / 0 / slack ≥ 0 | not built yet | |
 
 Every figure at each corner, the crossings, the trim ends, mismatch and the curves are in the
-[datasheet](doc/datasheet.md). What each design-review finding is shown by is in the [review
-table](doc/design_review.rst), and the failures met on the way are in [failures](doc/failures.md).
+[datasheet](doc/datasheet.md), which says of each run whether the core was extracted. What each
+design-review finding is shown by is in the [review table](doc/design_review.rst), and the failures
+met on the way are in [failures](doc/failures.md).
 
 ## Set-up
 
-Required: `ngspice` (45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, and
+Required: `ngspice` (45), Magic and KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+with NumPy, `$PYTHON_EXE` naming a Python with the klayout module, and
 **`signoff`**, the project's sign-off command, which runs every bench at every corner and judges it
 against the specification's locked limits. Its last line is the verdict: only **SIGNOFF PASS** is
 signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
@@ -62,7 +69,8 @@ signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pen
     make typical    # the main job: every bench on the whole circuit at the typical corner
     make test       # the measurement scripts' tests (python3 -m pytest -q tests)
 
-`make signoff` runs the whole sign-off as CI does in `.ci/run`. `make bench-NAME` and `make
+`make signoff` builds the drawn core (`make layout extract`) and runs the whole sign-off of both
+configurations, as CI does in `.ci/run`. `make bench-NAME` and `make
 corners-NAME` run one bench. `make sweeps` remakes every recorded run in doc/results/ (crossings,
 trim ends, IIP3 across the band and against tone level, 30-sample mismatch, the pins' common-mode
 admittance, the bias nodes' extremes, the operating point), and `make plots` redraws the curves.
@@ -74,6 +82,7 @@ admittance, the bias nodes' extremes, the operating point), and `make plots` red
 | spice/kutal_cg.sp | the body-driven cross-coupled CG pMOS input stage |
 | spice/kutal_sum.sp | the noise-cancelling summing stage with its sources Mp and loads R_L |
 | spice/kutal_core.sp | kutal_cg + kutal_sum, the core that is drawn |
+| layout/ | the core's Magic script, marker layers, well capacitance, layout plot and make rules |
 | spice/kutal_bias.sp | constant-gm bias, start-up, trim and replicas |
 | spice/kutal_cmfb.sp | output common-mode amplifier and its compensation |
 | spice/coil_q10.sp | lumped coil of Q 10 at both band edges (the kit has no inductor model) |
@@ -81,6 +90,6 @@ admittance, the bias nodes' extremes, the operating point), and `make plots` red
 | benches/ | one plain ngspice deck a measurement; fixture.sp and load.sp are the source, chokes, quad load and trim pins |
 | tools/ | raw-file reader, NF, IIP3 and loop-gain scripts (product code), result tables and plots |
 | tests/ | pytest tests of the scripts; tests/faults/ holds the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations (whole LNA, drawn core), the locked limits and the pending list |
 | sweeps/ | the crossings' corners and the benches of the recorded runs, outside CI |
 | doc/ | datasheet, review table, design failures, design notes and recorded results |

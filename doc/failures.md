@@ -143,3 +143,56 @@ Cause: the replicas' own threshold mismatch still dominates (4.2 mV, 5.5 % of I2
 reference (2.2 %) and the M2 and M3 side itself (2.3 %). Halving the replica term needs about
 330 uA more for M2 alone, beyond the bias block's budget. Not mended; the spread is recorded.
 
+
+## Layout: generator and script faults met while drawing the core
+- The generator centres its bounding box, not the gate, so with `botc 0` the fingers sat 0.095 um
+  off. Fix: both gate contacts drawn.
+- Tcl integer division gave w/2 = 2 for w = 5 and put a gate-rail via across the stripes. Fix:
+  floats throughout.
+- A via region 0.19 um tall gets no cut. Fix: vias over the gate bar's full 0.2 um.
+- A ring drawn with x1 > x2 on the mirrored side landed outside its box (NW.d, NW.e). Fix:
+  coordinates normalised.
+- M2 and Mp segments drawn with nf/4 fingers instead of nf/2; LVS showed W halved. Fixed.
+- A CG-drain link extended toward the wrong side left dp open; LVS caught it. Fixed.
+- `signoff extract` fails when the file named by `extracted` does not exist yet. Fix: the key comes
+  from [vars] and the extraction runs with `-D extracted=`.
+- The R_D links were 0.5 um Metal3 carrying up to 2.4 mA. Fix: 1.4 um.
+- The output carried 0.93 pF, mostly the generator's drain and source stripes inside Mp. Fix: Metal2
+  over half of each stripe; 0.57 pF, gain up 0.2 dB.
+
+## Gate nets above the kit's antenna ratio
+Seen by the kit's antenna deck (`run_drc.py --antenna_only`), which signoff does not run: Ant.b on
+Metal5, TopMetal1 and TopMetal2 at every gate finger of M1, M2 and M3, whose nets carry the MIM
+plates of the coupling capacitors (cumulative ratio 290 to 344 against 200). Fix: one minimum
+diode on each of gp, gn, g2p, g2n, g3p and g3n, in the schematic and the layout. The kit's n+
+dantenna came first and passed the deck, but its model stalls ngspice's transient (a 12 kohm,
+12 pF node with one dantenna did not finish 2 us in a minute, and the start-up bench never
+finished), so the diodes are the kit's dpantenna, p+ in an n-well at vdd.
+
+## Layout: the first diodes' cathode strips notched the gate bar
+Cause: the generator's gate bar carries 0.2 um finger tabs at the 0.51 um pitch, and a Metal2 strip
+edge between two tabs left 5 nm notches (M2.b). Fix: each strip centred on a diffusion stripe and
+0.71 um wide, flush with the tabs. The generator's `vias 1` also draws no Via1 on a 0.78 um diode,
+so the script stacks its own.
+
+## IIP3 and function benches several minutes a run on the extracted core
+Cause: Magic extracts every finger as a transistor of its own (756 against 24). The IIP3 bench took
+20 ps steps over 800 ns (7.7 minutes at tt), and the function bench 50 ps steps over 2.25 us (about
+10 minutes). Fix: the IIP3 bench's largest step is 36 points a cycle of the upper IM3 product (63 ps
+at 400 MHz, within the IIP3 script's 1/32), and its run ends at 500 ns with the window from 400 ns;
+on the schematic at tt, ss_cold and ff_hot_lowv the figure moved by at most 0.05 dB. The function
+bench leaves its steps to the truncation-error control up to 1 ns, which moved its gain by at most
+0.03 dB at tt, ss_cold and ff_hot and took a run from 3.7 minutes to 52 s. Joining the fingers back
+into one transistor with ng was tried and dropped, since it read 0.65 dB more gain at 882 MHz and
+0.2 GHz more bandwidth than the finger-by-finger netlist, which stays the one signed off.
+
+## The operating-point check lost its gate probes on the extracted core (review finding P3)
+Cause: opcheck read the gates of M2 and M3, nets inside kutal_sum, which the extracted core does not
+keep, so every run gave no value. Fix: only nets of the core's own level are probed (the bias
+inputs, CG drains, wells and outputs).
+
+## IIP3 against tone level: no figure at tt with -40 dBm tones
+Seen in `make iip3-level` with the core extracted: the 380 MHz product (0.95 uV) stands only five
+times above the spectral floor of the 100 ns window, against the ten times the IIP3 script asks,
+because the small-signal IIP3 there is high. Not mended: the row is defined at -30 dBm, and the
+miss stays in the recorded table.

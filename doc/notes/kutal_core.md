@@ -58,3 +58,17 @@ Every coupling capacitor is written as cap_cmim units of 52 x 52 um (4.06 pF), e
 5625 um^2 of rule MIM.g, as the layout draws them: C_g and C_w three units each, C2 six and C3 one,
 so 26 units and 70,300 um^2 in the core against a budget of 0.1 mm^2. The top plate is the first
 terminal.
+
+## Protection diodes
+
+The gate nets of M1, M2 and M3 carry the MIM plates of their coupling capacitors, which hold more
+metal than the kit's antenna rule Ant.b allows over the gate area without a diode. Each of the six
+gate nets therefore has a minimum p+ diode in an n-well at vdd (the kit's dpantenna), reverse-biased
+in operation. The kit's n+ diode (dantenna) was tried first, but its model stalls ngspice's
+transient analysis.
+
+## Schematic and drawn core
+
+The schematic of the core carries no estimated wire loads, because the core is drawn: every row
+of signoff/kutal.toml runs on the extracted core, and only the start-up bench builds its core from
+these schematics, since no net separates the currents of M2 and M3.

@@ -1,4 +1,4 @@
-# IIP3 against tone level, 400 and 420 MHz (schematic)
+# IIP3 against tone level at 400 and 420 MHz (core extracted)
 
 Made by `signoff sim sweeps/sweeps.toml iip3_level --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --at pin_dbm=-40,-35,-30,-25,-20`, then `python3 tools/sweeptable.py`.
 
@@ -6,28 +6,28 @@ Made by `signoff sim sweeps/sweeps.toml iip3_level --corner tt,ss_hot,ss_cold,ff
 
 | case | iip3_dbm | iip3_hi_dbm | iip3_lo_dbm |
 |---|---|---|---|
-| ff_cold_pin_dbm_-20.0 | -8.242 | -8.149 | -8.242 |
-| ff_cold_pin_dbm_-25.0 | -7.661 | -7.476 | -7.661 |
-| ff_cold_pin_dbm_-30.0 | -3.281 | -2.496 | -3.281 |
-| ff_cold_pin_dbm_-35.0 | -0.0168 | 2.842 | -0.0168 |
-| ff_cold_pin_dbm_-40.0 | 0.4785 | 3.008 | 0.4785 |
-| ff_hot_pin_dbm_-20.0 | -8.098 | -8.05 | -8.098 |
-| ff_hot_pin_dbm_-25.0 | -8.603 | -8.547 | -8.603 |
-| ff_hot_pin_dbm_-30.0 | -7.699 | -7.627 | -7.699 |
-| ff_hot_pin_dbm_-35.0 | -7.103 | -7.023 | -7.103 |
-| ff_hot_pin_dbm_-40.0 | -6.863 | -6.777 | -6.863 |
-| ss_cold_pin_dbm_-20.0 | -8.422 | -8.406 | -8.422 |
-| ss_cold_pin_dbm_-25.0 | -5.054 | -5.054 | -4.79 |
-| ss_cold_pin_dbm_-30.0 | -4.46 | -3.232 | -4.46 |
-| ss_cold_pin_dbm_-35.0 | -5.832 | -4.948 | -5.832 |
-| ss_cold_pin_dbm_-40.0 | -6.147 | -5.323 | -6.147 |
-| ss_hot_pin_dbm_-20.0 | -8.081 | -8.04 | -8.081 |
-| ss_hot_pin_dbm_-25.0 | -7.307 | -7.307 | -7.288 |
-| ss_hot_pin_dbm_-30.0 | -5.211 | -5.211 | -5.138 |
-| ss_hot_pin_dbm_-35.0 | -4.206 | -4.206 | -4.125 |
-| ss_hot_pin_dbm_-40.0 | -3.838 | -3.838 | -3.758 |
-| tt_pin_dbm_-20.0 | -8.212 | -8.142 | -8.212 |
-| tt_pin_dbm_-25.0 | -7.317 | -7.242 | -7.317 |
-| tt_pin_dbm_-30.0 | -3.403 | -3.3 | -3.403 |
-| tt_pin_dbm_-35.0 | -0.2815 | -0.1531 | -0.2815 |
-| tt_pin_dbm_-40.0 | 1.253 | 1.373 | 1.253 |
+| ff_cold_pin_dbm_-20.0 | -7.865 | -7.728 | -7.865 |
+| ff_cold_pin_dbm_-25.0 | -6.739 | -6.438 | -6.739 |
+| ff_cold_pin_dbm_-30.0 | -1.839 | -0.2665 | -1.839 |
+| ff_cold_pin_dbm_-35.0 | 0.4905 | 4.666 | 0.4905 |
+| ff_cold_pin_dbm_-40.0 | 0.4845 | 2.021 | 0.4845 |
+| ff_hot_pin_dbm_-20.0 | -7.758 | -7.684 | -7.758 |
+| ff_hot_pin_dbm_-25.0 | -7.994 | -7.902 | -7.994 |
+| ff_hot_pin_dbm_-30.0 | -6.997 | -6.882 | -6.997 |
+| ff_hot_pin_dbm_-35.0 | -6.41 | -6.269 | -6.41 |
+| ff_hot_pin_dbm_-40.0 | -6.16 | -6.038 | -6.16 |
+| ss_cold_pin_dbm_-20.0 | -7.935 | -7.922 | -7.935 |
+| ss_cold_pin_dbm_-25.0 | -3.351 | -3.351 | -2.867 |
+| ss_cold_pin_dbm_-30.0 | -4.586 | -3.526 | -4.586 |
+| ss_cold_pin_dbm_-35.0 | -5.686 | -4.865 | -5.686 |
+| ss_cold_pin_dbm_-40.0 | -5.978 | -5.185 | -5.978 |
+| ss_hot_pin_dbm_-20.0 | -7.659 | -7.6 | -7.659 |
+| ss_hot_pin_dbm_-25.0 | -6.47 | -6.47 | -6.44 |
+| ss_hot_pin_dbm_-30.0 | -4.347 | -4.347 | -4.235 |
+| ss_hot_pin_dbm_-35.0 | -3.41 | -3.41 | -3.21 |
+| ss_hot_pin_dbm_-40.0 | -3.187 | -3.187 | -2.832 |
+| tt_pin_dbm_-20.0 | -7.801 | -7.701 | -7.801 |
+| tt_pin_dbm_-25.0 | -6.35 | -6.239 | -6.35 |
+| tt_pin_dbm_-30.0 | -1.982 | -1.814 | -1.982 |
+| tt_pin_dbm_-35.0 | 1.555 | 1.555 | 1.791 |
+| tt_pin_dbm_-40.0 | no figure: error: amplitude at 3.8e+08 Hz is zero or not finite: 9.54423e-07, not above 10 x the floor 1.8076e-07 one bin (1e+07 Hz) away |  |  |
