@@ -295,4 +295,4 @@ on.
      - minor
      - ``taskset -c 0,1 bash .ci/run`` timed once and recorded in the README
      - the timed run
-     - see the README's Set-up section
+     - 1093 s (18.2 minutes) on two cores, green, with the core drawn and every row extracted

@@ -70,7 +70,8 @@ signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pen
     make test       # the measurement scripts' tests (python3 -m pytest -q tests)
 
 `make signoff` builds the drawn core (`make layout extract`) and runs the whole sign-off of both
-configurations, as CI does in `.ci/run`. `make bench-NAME` and `make
+configurations, as CI does in `.ci/run`. A fresh clone's `.ci/run` (CI=true, empty HOME) pinned to
+two cores with `taskset -c 0,1` took 18.2 minutes (1093 s) on 2026-12-23 and ended green. `make bench-NAME` and `make
 corners-NAME` run one bench. `make sweeps` remakes every recorded run in doc/results/ (crossings,
 trim ends, IIP3 across the band and against tone level, 30-sample mismatch, the pins' common-mode
 admittance, the bias nodes' extremes, the operating point), and `make plots` redraws the curves.
