@@ -57,7 +57,7 @@ STEPCORN := tt,ss_cold,ff_hot
 sweeps: optable trim-steps crossings trim-ends iip3-band iip3-level mismatch30 ycm bias-nodes
 
 optable:
-	$(call sweep,$(SWEEPS) optable coupling --corner $(SIX) --samples 0 --schematic,optable,operating_point,Operating point and coupling of the core (schematic))
+	$(call sweep,$(SWEEPS) optable coupling bias_out --corner $(SIX)$(COMMA)$(CROSSING) --samples 0 --schematic,optable,operating_point,Operating point and coupling of the core and output resistance of vb2 and vb3 (schematic))
 
 trim-steps:
 	$(call sweep,$(SWEEPS) optable --corner $(STEPCORN) --samples 0 --schematic --at code=$(CODES),trim-steps,trim_steps,Operating point at every trim code (schematic))

@@ -38,6 +38,11 @@ end
 let op_drift_mv = 1e3 * vecmax(drift)
 let iend = -i(vdd)
 let idd_drift_pct = 100 * abs(iend[length(iend) - 1] / const.idd_op - 1)
-print op_drift_mv idd_drift_pct
+* a dead operating point would not drift either
+if const.idd_op < 1e-3
+  echo "no figure: the operating point draws less than 1 mA, so the bias did not start there"
+else
+  print op_drift_mv idd_drift_pct
+end
 .endc
 .end

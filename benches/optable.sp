@@ -33,6 +33,13 @@ let vcmref_v = v(xlna.xloop.xsup.vcmref)
 let ctr_v = v(xlna.xloop.xsup.ctr)
 let vcp_v = v(xlna.vcp)
 let nref_mv = 1e3 * v(xlna.xloop.xsup.xbias.nref)
-print i1_ma i2_ma i3_ma ip_ma idd_ma gm1_ms gmb1_ms gm2_ms gm3_ms m1_vsd_v m1_vdsat_v m1c_vsd_v m1c_vdsat_v mp_vsd_v mp_vdsat_v fbb_v vg_v vcas_v vb2_v vb3_v dp_v vcmref_v ctr_v vcp_v nref_mv
+
+* the bias block's own supply: what vdd gives less M1 (through the chokes), Mp and the CM amplifier
+let i_m1 = abs(@n.xlna.xloop.xcore.xcg.xm1p.nsg13_lv_pmos[ids]) + abs(@n.xlna.xloop.xcore.xcg.xm1n.nsg13_lv_pmos[ids])
+let i_mp = abs(@n.xlna.xloop.xcore.xsum.xmpp.nsg13_lv_pmos[ids]) + abs(@n.xlna.xloop.xcore.xsum.xmpn.nsg13_lv_pmos[ids])
+let i_cm = abs(@n.xlna.xloop.xsup.xcmfb.xmpb.nsg13_lv_pmos[ids]) + abs(@n.xlna.xloop.xsup.xcmfb.xmt.nsg13_lv_pmos[ids]) + abs(@n.xlna.xloop.xsup.xcmfb.xm7.nsg13_lv_pmos[ids])
+let icm_ua = 1e6 * i_cm
+let ibias_ua = 1e6 * (-i(vdd) - i_m1 - i_mp - i_cm)
+print i1_ma i2_ma i3_ma ip_ma idd_ma gm1_ms gmb1_ms gm2_ms gm3_ms m1_vsd_v m1_vdsat_v m1c_vsd_v m1c_vdsat_v mp_vsd_v mp_vdsat_v fbb_v vg_v vcas_v vb2_v vb3_v dp_v vcmref_v ctr_v vcp_v nref_mv icm_ua ibias_ua
 .endc
 .end

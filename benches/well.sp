@@ -16,6 +16,13 @@ let rwell = v(rw) / 10u
 let iwp = abs(v(xlna.xloop.vw) - v(xlna.xloop.xcore.wp)) / rwell
 let iwn = abs(v(xlna.xloop.vw) - v(xlna.xloop.xcore.wn)) / rwell
 let well_current_ua = 1e6 * max(iwp, iwn)
-print rwell well_current_ua
+let idd_op = -i(vdd)
+print rwell
+* a bias that never started would leave the wells at no current and pass the maximum
+if idd_op < 1e-3
+  echo "no figure: the operating point draws less than 1 mA, so the bias did not start there"
+else
+  print well_current_ua
+end
 .endc
 .end

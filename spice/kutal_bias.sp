@@ -78,7 +78,7 @@ XML2 f2 vl vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 4.6 uA; L = 2 um and 16 um^2 ag
 XMF2 x2 f2 vb2 vb2 sg13_lv_pmos w=64u l=1u ng=16 ; FVF follower, matched to XMD2: vb2 = vb2r + 4 mV at tt
 XMB2 x2 vl vss vss sg13_lv_nmos w=8u l=2u ng=4 ; follower current 5.0 uA, matched to XML2
 XMH2 vb2 x2 vss vss sg13_lv_nmos w=4u l=1u ng=1 ; shunt, 9.4 uA steady: sinks the M2 gates' coupling current at power-up
-XMH2C vb2r x2 vss vss sg13_lv_nmos w=8u l=1u ng=2 ; twice the shunt into the replica: -1.2 kohm at vb2, about a third of the R2 pair, so the M2 gates settle faster
+XMH2C vb2r x2 vss vss sg13_lv_nmos w=8u l=1u ng=2 ; twice the shunt into the replica: -1.2 kohm at vb2 at tt, 0.29 to 0.46 of the R2 pair, so the M2 gates settle faster
 XCX2 x2 vss cap_cmim w=20u l=20u ; 0.6 pF: dominant pole at x2
 XMU2 vb2 np vdd vdd sg13_lv_pmos w=12u l=1u ng=6 ; pull-up 14.5 uA: follower 5 uA plus shunt
 
@@ -91,7 +91,7 @@ XML3 f3 vl vss vss sg13_lv_nmos w=8u l=2u ng=4 ; as XML2
 XMF3 x3 f3 vb3 vb3 sg13_lv_pmos w=64u l=1u ng=16 ; as XMF2: vb3 = vb3r + 3 mV at tt
 XMB3 x3 vl vss vss sg13_lv_nmos w=8u l=2u ng=4 ; as XMB2
 XMH3 vb3 x3 vss vss sg13_lv_nmos w=4u l=1u ng=1 ; shunt, 7.1 uA steady
-XMH3C vb3r x3 vss vss sg13_lv_nmos w=16u l=1u ng=4 ; four times the shunt into the replica: -7.3 kohm at vb3, 0.4 to 0.6 of the R3 pair, so the M3 gates settle after the CG drain's power-up kick
+XMH3C vb3r x3 vss vss sg13_lv_nmos w=16u l=1u ng=4 ; four times the shunt into the replica: -4.8 kohm at vb3 at tt, 0.37 to 0.61 of the R3 pair, so the M3 gates settle after the CG drain's power-up kick
 XCX3 x3 vss cap_cmim w=20u l=20u ; 0.6 pF: dominant pole at x3
 XMU3 vb3 np vdd vdd sg13_lv_pmos w=10u l=1u ng=5 ; pull-up 12 uA: the M3 gates start low and need sourcing
 .ends kutal_bias

@@ -196,3 +196,14 @@ Seen in `make iip3-level` with the core extracted: the 380 MHz product (0.95 uV)
 times above the spectral floor of the 100 ns window, against the ten times the IIP3 script asks,
 because the small-signal IIP3 there is high. Not mended: the row is defined at -30 dBm, and the
 miss stays in the recorded table.
+
+## Well and operating-point benches could pass a bias that never started
+Seen in the review before hand-over: a bias left in its zero-current state would give no well
+current and no drift, so both rows' maxima would pass. Fix: both decks give no figure unless the
+operating point draws at least 1 mA, as the power, IIP3 and start-up decks already did.
+
+## The bias note's figures predated the last change of the vb3 copy
+Seen in the same review: the note gave -7.3 kohm at vb3, six times the shunt and 448 uA, from runs
+before XMH3C went to four times and R3 to 20 kohm. Fix: the output resistances and the bias supply
+current are now recorded by `make optable` (bias_out bench and the optable deck), and the note cites
+that run: -4.8 kohm at tt, 0.37 to 0.61 of the R3 pair, 434 uA.
