@@ -1,4 +1,7 @@
 * KUTAL ac: differential gain, input pins to mixer, and S11 from the pins' impedance
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2

@@ -2,6 +2,9 @@
 * The whole LNA sits on the bench fixture, as in the start-up deck. A node must stay within -0.1 V
 * and vdd + 0.1 V over the run; node_low_v and node_high_v are the worst of all nodes against those
 * two bounds (negative when every node keeps inside).
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2

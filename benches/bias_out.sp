@@ -1,5 +1,8 @@
 * KUTAL bias_out: output resistance of vb2 and vb3 at 10 kHz against the pair of gate resistors
 * each drives, whose ratio must stay below 1 for the gate networks to be stable
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2

@@ -1,5 +1,8 @@
 * KUTAL cmloop: output common-mode loop gain by Tian's method at vcp, with the output common mode,
 * the switch quad's gate overdrive and vcp itself at the operating point
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2

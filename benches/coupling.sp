@@ -1,5 +1,8 @@
 * KUTAL coupling: share of each pin reaching the gates and wells it drives, and the bias networks'
 * time constants, from the high-pass corner of each network (schematic)
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2

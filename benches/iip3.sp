@@ -1,8 +1,12 @@
 * KUTAL iip3: two tones of {pin_dbm} available power each at {f1} and {f1} + 20 MHz
 * A bias that did not start would pass the tones nearly linearly and read a high IIP3, so no raw
 * file is written (and the row fails) unless the operating point draws at least 1 mA.
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
+.options klu
 .param vdd=1.2
 .param f1=400e6
 .param pin_dbm=-30
@@ -21,7 +25,7 @@ echo "supply current at the operating point: $&idd_op A"
 if idd_op < 1e-3
   echo "no raw written: the operating point draws less than 1 mA, so the bias did not start there"
 else
-  tran $&tmax 500n 0 $&tmax
+  tran $&tmax 350n 0 $&tmax
   let vout = v(outp) - v(outn)
   write iip3.raw vout
 end

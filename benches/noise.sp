@@ -1,4 +1,7 @@
 * KUTAL noise: .noise to the differential output, source 50 ohm differential at 290 K
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 * KLU breaks .noise

@@ -3,6 +3,9 @@
 * that only looked solved would drift. The bias nodes, the CG drains and the output common mode are
 * compared at 10 us. Only nets of the core's own level are probed, since the extracted core keeps
 * no others.
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2

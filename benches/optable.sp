@@ -1,5 +1,8 @@
 * KUTAL optable: the core's operating point and the reference (nref, its voltage across R0), for
 * the datasheet (schematic, device probes)
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2

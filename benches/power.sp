@@ -1,6 +1,9 @@
 * KUTAL power: average supply power with no signal, 3 to 4 us after a 0.1 us supply ramp
 * A bias that never started would draw little and pass the maximum, so no figure is printed unless
 * the operating point is the running one (at least 1 mA) and the transient agrees with it to 2 %.
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2

@@ -1,6 +1,9 @@
 * KUTAL startup: bias currents 2 us after a supply ramp of {tramp}, against their final values
 * The core is built here from the kutal_cg and kutal_sum schematics, since no net separates the
 * currents of M2 and M3; every other bench takes the core from kutal_core.
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2

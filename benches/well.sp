@@ -1,4 +1,7 @@
 * KUTAL well: current in each input well's bias resistor, the greater of the two, in uA
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .include fixture.sp
 .param vdd=1.2

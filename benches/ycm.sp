@@ -1,6 +1,9 @@
 * KUTAL ycm: common-mode input admittance of the pins, chokes removed
 * One source drives both pins, so their DC comes from it at vdd. Ycm = (i(inp) + i(inn))/v, and the
 * deck prints its least real part from 1 MHz to 10 GHz and the frequency where it falls.
+.include ../spice/kutal_core.sp
+.include ../spice/kutal_bias.sp
+.include ../spice/kutal_cmfb.sp
 .include ../spice/kutal_lna.sp
 .param vdd=1.2
 Vdd vdd 0 {vdd}

@@ -1,7 +1,4 @@
 * kutal_lna: the whole LNA
-.include kutal_core.sp
-.include kutal_bias.sp
-.include kutal_cmfb.sp
 .include coil_q10.sp
 
 * bias, common-mode loop and peaking coils around the core
