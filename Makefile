@@ -86,10 +86,10 @@ trim-ends: extract
 	$(call sweep,$(SWEEPS) startup ac noise --corner $(CORNERS) --samples 0 --at code=$(TRIMENDS),trim-ends,trim_ends,Trim codes 000 and 111 (core extracted and start-up on the schematic))
 
 iip3-band: extract
-	$(call sweep,$(SWEEPS) iip3_band --corner $(CORNERS) --samples 0 --at f1=$(TONES),iip3-band,iip3_band,IIP3 across the band with tones at f1 and f1 + 20 MHz (core extracted))
+	$(call sweep,$(SWEEPS) iip3_band --corner $(CORNERS) --samples 0 --at f1=$(TONES) --at tstop=5e-7,iip3-band,iip3_band,IIP3 across the band with tones at f1 and f1 + 20 MHz from a 500 ns transient (core extracted))
 
 iip3-level: extract
-	$(call sweep,$(SWEEPS) iip3_level --corner $(CORNERS) --samples 0 --at pin_dbm=$(LEVELS),iip3-level,iip3_level,IIP3 against tone level at 400 and 420 MHz (core extracted))
+	$(call sweep,$(SWEEPS) iip3_level --corner $(CORNERS) --samples 0 --at pin_dbm=$(LEVELS) --at tstop=5e-7,iip3-level,iip3_level,IIP3 against tone level at 400 and 420 MHz from a 500 ns transient (core extracted))
 
 mismatch30: extract
 	$(call sweep,$(CONFIG) ac noise cmloop --corner tt --samples 30,mismatch30,mismatch30,30 fixed-seed mismatch samples at tt (core extracted))

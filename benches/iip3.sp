@@ -10,6 +10,9 @@
 .param vdd=1.2
 .param f1=400e6
 .param pin_dbm=-30
+* the IIP3 script's window is the last 100 ns
+.param tstop=300n
+.csparam tstop={tstop}
 .param vtone={sqrt(8 * 50 * 1e-3 * 10**(pin_dbm/10))}
 * largest step: 36 points a cycle of the upper IM3 product, within the IIP3 script's 1/32
 .param tmax={1 / (36 * (f1 + 40e6))}
@@ -25,7 +28,7 @@ echo "supply current at the operating point: $&idd_op A"
 if idd_op < 1e-3
   echo "no raw written: the operating point draws less than 1 mA, so the bias did not start there"
 else
-  tran $&tmax 350n 0 $&tmax
+  tran $&tmax $&tstop 0 $&tmax
   let vout = v(outp) - v(outn)
   write iip3.raw vout
 end

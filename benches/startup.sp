@@ -36,6 +36,7 @@ let t_20 = tramp + 20e-6
 * ramp from rest on a 10 ns grid, so that tramp + 2 us and tramp + 20 us are exact indices
 tran 10n $&t_20 0 10n uic
 linearize
+write startup.raw v(xsup.xbias.nref) i(vdd)
 let n2 = floor(const.t_2 / 1e-8 + 0.5)
 let n20 = floor(const.t_20 / 1e-8 + 0.5)
 let err = 0 * const.op_x

@@ -48,25 +48,23 @@ module kutal_ctrl_reset_tb;
         end
     endtask
 
+    task automatic half_period(input int port, input logic checked, input string when);
+        if (checked) begin
+            #1;
+            check(port, when);
+            #(HALF_NS - 1.0);
+        end else begin
+            #(HALF_NS);
+        end
+    endtask
+
     task automatic edge_pair(input int port, input logic bit_in, input logic checked, input string when);
         sdi[port] = bit_in;
         #(HALF_NS);
         sclk[port] = 1'b1;
-        if (checked) begin
-            #1;
-            check(port, when);
-            #(HALF_NS - 1.0);
-        end else begin
-            #(HALF_NS);
-        end
+        half_period(port, checked, when);
         sclk[port] = 1'b0;
-        if (checked) begin
-            #1;
-            check(port, when);
-            #(HALF_NS - 1.0);
-        end else begin
-            #(HALF_NS);
-        end
+        half_period(port, checked, when);
     endtask
 
     task automatic reset_edge(input int port, input string when);
@@ -107,6 +105,24 @@ module kutal_ctrl_reset_tb;
         frame(port, 16'h0006, 8, "a whole frame");
     endtask
 
+    // Edges before the reset are checked only from a known state: from power-up they are unknown.
+    task automatic reset_in_frame(input int port, input logic known, input int after, input string where);
+        csb[port] = 1'b0;
+        #(HALF_NS);
+        for (int i = 0; i < 3; i++)
+            edge_pair(port, 1'b1, known, "in a frame before its reset");
+        reset_edge(port, where);
+        edge_pair(port, known, 1'b1, "in a frame with reset held");
+        release_edge(port, where);
+        for (int i = 0; i < after; i++)
+            edge_pair(port, i[0], 1'b1, "in a frame after its reset");
+        #(HALF_NS);
+        csb[port] = 1'b1;
+        #1;
+        check(port, "after a frame cut by a reset");
+        #(2.0 * HALF_NS);
+    endtask
+
     initial begin : watchdog
         #100000;
         $fatal(1, "the reset test did not finish");
@@ -120,37 +136,11 @@ module kutal_ctrl_reset_tb;
         few_frames(IDLE);
 
         // reset inside a frame, from a known state
-        csb[IDLE] = 1'b0;
-        #(HALF_NS);
-        for (int i = 0; i < 3; i++)
-            edge_pair(IDLE, 1'b1, 1'b1, "in a frame before its reset");
-        reset_edge(IDLE, "in a frame");
-        edge_pair(IDLE, 1'b1, 1'b1, "in a frame with reset held");
-        release_edge(IDLE, "in a frame");
-        for (int i = 0; i < 8; i++)
-            edge_pair(IDLE, i[0], 1'b1, "in a frame after its reset");
-        #(HALF_NS);
-        csb[IDLE] = 1'b1;
-        #1;
-        check(IDLE, "after a frame cut by a reset");
-        #(2.0 * HALF_NS);
+        reset_in_frame(IDLE, 1'b1, 8, "in a frame");
         few_frames(IDLE);
 
         // reset inside a frame, from power-up
-        csb[FRAMED] = 1'b0;
-        #(HALF_NS);
-        for (int i = 0; i < 3; i++)
-            edge_pair(FRAMED, 1'b1, 1'b0, "");
-        reset_edge(FRAMED, "in a frame from power-up");
-        edge_pair(FRAMED, 1'b0, 1'b1, "in a frame with reset held");
-        release_edge(FRAMED, "in a frame from power-up");
-        for (int i = 0; i < 6; i++)
-            edge_pair(FRAMED, i[1], 1'b1, "in a frame after its reset");
-        #(HALF_NS);
-        csb[FRAMED] = 1'b1;
-        #1;
-        check(FRAMED, "after a frame cut by a reset");
-        #(2.0 * HALF_NS);
+        reset_in_frame(FRAMED, 1'b0, 6, "in a frame from power-up");
         few_frames(FRAMED);
 
         // reset with the inputs idle, after the framed reset

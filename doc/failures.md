@@ -207,3 +207,37 @@ Seen in the same review: the note gave -7.3 kohm at vb3, six times the shunt and
 before XMH3C went to four times and R3 to 20 kohm. Fix: the output resistances and the bias supply
 current are now recorded by `make optable` (bias_out bench and the optable deck), and the note cites
 that run: -4.8 kohm at tt, 0.37 to 0.61 of the R3 pair, 434 uA.
+
+## A zero-clock frame hid the start of the next frame (control logic, first cut)
+Seen in the control-logic testbench: a whole frame right after a zero-clock frame was lost, and a
+3-edge frame, a zero-clock frame and a 5-edge frame together wrote the code (3 + 5 = 8). Cause:
+frame_toggle flipped on every csb fall but seen_toggle caught up only on an sclk edge, so after a
+zero-clock frame the next csb fall made the two equal again and the count carried on. Fix:
+frame_toggle is set to the inverse of seen_toggle on csb falling. The first cut failed 14 checks
+(7 in each simulator).
+
+## The testbench's gain check sat close to its limit
+Seen in the control-logic testbench: measured over 40 cycles, the model's noise left an error of
+0.034 dB in a trim step against the 0.05 dB allowed. Fix: 200 cycles, worst error 0.016 dB.
+
+## The logic's bench deleted signoff's own log
+Seen in the first `signoff sim ... ctrl`: benches/ctrl.sh cleared every *.log of its run folder,
+signoff's command.log among them, and signoff stopped. Fix: the script removes only its own outputs.
+
+## The function bench ran twice as long with the logic in it
+Seen when d_cosim first drove the trim pins: 149 s at tt instead of 88 s, and the gain 0.024 dB away
+from a run with the pins tied to the same code. Cause: ngspice lowers the transient's trtol from 7
+to 1 once an XSPICE device is present. Fix: `set xtrtol=7` before the transient; the gain then
+matches the tied run within 0.006 dB at the six corners.
+
+## The model's high-pass edge fitted to a degenerate pole pair
+Seen in the first fits over 1 MHz to 3 GHz: a second-order high-pass drove its Q to the lower bound
+(0.1, then 0.03 with a wider bound), two real poles three decades apart, one of them far below any
+sweep point. Fix: a first-order high-pass; the band error stayed 0.005 dB at tt and the worst error
+over 1 MHz to 3 GHz is 0.07 dB.
+
+## .noise failed in the model bench after switching to KLU
+Seen when the model deck selected KLU for its transient (80 s instead of 94 s at tt): `option sparse`
+and `reset` in the control section do not change the solver that the netlist's `.options klu` set,
+and .noise refuses KLU. Fix: the noise run is a second ngspice process (benches/model_noise.sp) with
+the sparse solver; the eight trim codes still run in the first.
