@@ -79,10 +79,10 @@ optable:
 trim-steps:
 	$(call sweep,$(SWEEPS) optable --corner $(STEPCORN) --samples 0 --schematic --at code=$(CODES),trim-steps,trim_steps,Operating point at every trim code (schematic))
 
-crossings: extract
+crossings: extract rtl
 	$(call sweep,$(SWEEPS) $(BENCHES) --corner $(CROSSING) --samples 0,crossings,crossings,Every bench at the crossings (core extracted and start-up on the schematic))
 
-trim-ends: extract
+trim-ends: extract rtl
 	$(call sweep,$(SWEEPS) startup ac noise --corner $(CORNERS) --samples 0 --at code=$(TRIMENDS),trim-ends,trim_ends,Trim codes 000 and 111 (core extracted and start-up on the schematic))
 
 iip3-band: extract

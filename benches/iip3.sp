@@ -11,7 +11,7 @@
 .param f1=400e6
 .param pin_dbm=-30
 * the IIP3 script's window is the last 100 ns
-.param tstop=300n
+.param tstop=350n
 .csparam tstop={tstop}
 .param vtone={sqrt(8 * 50 * 1e-3 * 10**(pin_dbm/10))}
 * largest step: 36 points a cycle of the upper IM3 product, within the IIP3 script's 1/32

@@ -31,7 +31,7 @@ on.
      - cmloop prints vcm_out and quad_vov_v at every corner; gain, nf and iip3 rows at ss_cold
      - output common mode 0.278-0.331 V over the six corners; least quad overdrive 0.212 V at
        ss_cold and 0.181 V at ss_cold_fastpas code 111 (``make crossings``); at ss_cold gain
-       15.17 dB, NF 2.79 dB, IIP3 -4.59 dBm
+       15.17 dB, NF 2.79 dB, IIP3 -4.57 dBm
    * - R2
      - Miller multiplication of C_gd1 and C_db1
      - without a cascode, caps large enough for the coupling load each pin with 4-7 pF and S11 at
@@ -47,7 +47,7 @@ on.
      - moderate
      - Bound replaced by the stack rule of P1
      - iip3 row at every corner; operating point (``make optable``)
-     - IIP3 -8.05 dBm at worst (ff_hot_lowv), -1.98 dBm at tt; CG drain 0.38 V at tt
+     - IIP3 -8.05 dBm at worst (ff_hot_lowv), -1.97 dBm at tt; CG drain 0.38 V at tt
    * - R4
      - Start-up figure blind to the input stage
      - an 8 mV error on vg moves each I1 by 10 % while the total supply moves 1.7 %
@@ -96,7 +96,9 @@ on.
        trim-ends``
      - met: phase margin at least 81.9 deg, vcp at least 0.280 V, start-up at most 0.36 %; at
        the trim ends (``make trim-ends``, core extracted) gain at least 13.52 dB and NF at most
-       3.83 dB (ss_hot code 000); the model and the logic stand in signoff/pending
+       3.83 dB (ss_hot code 000); the model's trim input comes from all eight codes at each
+       corner (model bench), and the function bench's trim pins are driven by kutal_ctrl
+       through d_cosim and sg13g2_buf_1 cells (see P4)
    * - R10
      - CM loop through M2's gate RC can't be compensated
      - the RC pole at 80-220 kHz needs about 20 nF of compensation
@@ -124,8 +126,11 @@ on.
      - zero-clock, short and long frames write garbage
      - serious
      - csb rising writes trim only after exactly eight sclk rising edges
-     - the control logic's self-checking bench (ctrl rows)
-     - not built yet: listed in signoff/pending
+     - ctrl_bench row: tb/kutal_ctrl_tb.sv in Icarus and Verilator, with zero-clock (also
+       before a whole frame and between two short frames), 1-, 7-, 9- and 16-edge frames,
+       resets inside frames and sclk with csb high
+     - 0 failed checks; the bench found a first-cut fault (a zero-clock frame hid the next
+       frame's start, so 3 + 5 edges wrote a code), mended in rtl/kutal_ctrl.sv
    * - S3
      - The drawn core omits the summing stage's loads
      - R_L outside the core escapes layout and extraction
@@ -254,7 +259,7 @@ on.
      - minor
      - The row's -30 dBm definition stands; the dependence is recorded
      - ``make iip3-level``
-     - at tt +1.56 / -1.98 / -7.80 dBm from -35 / -30 / -20 dBm tones (core extracted); the run
+     - at tt +1.72 / -1.98 / -7.80 dBm from -35 / -30 / -20 dBm tones (core extracted, 500 ns); the run
        at -40 dBm gives no figure, its product only five times above the window's floor (a listed
        miss of the recorded run)
    * - P1
@@ -286,13 +291,18 @@ on.
      - Trim bit order and weights are never checked on transistors
      - 000, 100 and 111 read the same reversed
      - serious
-     - The model bench runs all eight codes; the function bench writes 011 or 110
-     - the model and function rows with the control logic
-     - not built yet: listed in signoff/pending
+     - The model bench runs all eight codes by alterparam on the extracted core; the function
+       bench writes 110 through the logic and prints the reference current's ratio to code 100
+     - rows trim_step (at least 0.2 dB), trim_monotonic and function_trim (1.10 to 1.17); the
+       planted fault tests/faults/trim_reversed.patch on ctrl_bench; a reversed copy of the logic
+       in the function bench, run once at tt
+     - smallest step 0.317 dB (ss_hot), the eight codes monotonic at every corner; ratio 1.125 to
+       1.145 over the corners against 1.136 expected; the reversed bit order fails 52 checks of
+       the logic's bench, and on transistors writes 011 and reads 0.943 (function bench, tt)
    * - P5
      - CI time on 2 cores
      - the aim of 30 minutes must be shown as the run grows
      - minor
      - ``taskset -c 0,1 bash .ci/run`` timed once and recorded in the README
      - the timed run
-     - 1093 s (18.2 minutes) on two cores, green, with the core drawn and every row extracted
+     - P5_FIGURE

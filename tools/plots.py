@@ -92,7 +92,7 @@ def iip3_points(work: Path):
     points = {c: [] for c in CORNERS}
     missing = []
     for name, (figures, reasons) in runs.items():
-        m = re.fullmatch(r"(.+)_pin_dbm_(-?[\d.]+)", name)
+        m = re.fullmatch(r"(.+)_pin_dbm_(-?[\d.]+)(?:_tstop_[\d.e+-]+)?", name)
         if not m or m.group(1) not in points:
             raise SystemExit(f"error: {work}: case {name} is not one of {CORNERS} at a tone level")
         if "iip3_dbm" in figures:

@@ -2,28 +2,66 @@
 
 KUTAL is a 54 to 882 MHz differential low-noise amplifier for the RF front end of a terrestrial and
 cable digital-TV tuner on IHP SG13G2 (sg13_lv devices). Its input is a body-driven, capacitively
-cross-coupled common-gate pMOS pair, followed by a noise-cancelling common-source summing stage. It
-drives a passive nMOS switch-quad mixer, DC-coupled, with its output common mode held by an on-chip
-loop.
+cross-coupled common-gate pMOS pair: the opposite pin drives each side's gate and its own n-well
+through MIM capacitors, so the stage transconductance is gm1(1+k_g) + gmb1(1+k_w) and the 25 ohm
+match costs less current. A common-source summing stage cancels the input devices' channel noise
+into a centre-tapped rppd load with shunt peaking. A constant-gm bias generator with a 3-bit trim
+and an output common-mode loop complete the analog part, and the serial control port kutal_ctrl
+holds the trim code. The LNA drives a passive nMOS switch-quad mixer, DC-coupled.
 
-The figures below are from ngspice with the core (kutal_core) drawn and extracted. The bias generator
-and the common-mode amplifier are not drawn and run on their schematics, and the start-up figures
-build the core from its schematic, since no net of the extracted core separates the currents of M2
-and M3. Each table names the run that made it.
+The figures below are from ngspice with the core (kutal_core: the input and summing stages) drawn
+and extracted. The bias generator, the common-mode amplifier and the kit's standard-cell buffers of
+the function bench are not drawn and run on their schematics. The start-up figures build the core
+from its schematic, because no net of the extracted core separates the currents of M2 and M3. Each
+table and curve names the run that made it.
 
 ## Pins
 
-| pin | kind | description |
-|---|---|---|
-| inp, inn | RF input | 50 ohm differential; DC at vdd through off-chip 200 nH chokes; AC-coupled source |
-| outp, outn | RF output | to the passive mixer, DC-coupled; common mode held at vcmref, 0.26 to 0.36 V over corners and trim codes |
-| trim2, trim1, trim0 | logic input | bias trim, code = 4 trim2 + 2 trim1 + trim0; reset code 100 |
-| vdd, vss | supply | 1.08 to 1.32 V |
+| pin | block | kind | description |
+|---|---|---|---|
+| inp, inn | kutal_lna | RF input | 50 ohm differential; DC at vdd through off-chip 200 nH chokes; the source is AC-coupled |
+| outp, outn | kutal_lna | RF output | to the passive mixer, DC-coupled; common mode held at vcmref, 0.28 to 0.34 V over corners and codes |
+| trim2, trim1, trim0 | kutal_lna | logic input | bias trim code, driven by kutal_ctrl's trim[2:0] |
+| vdd, vss | both | supply | 1.08 to 1.32 V |
+| sclk | kutal_ctrl | logic input | serial clock, SPI mode 0, 50 MHz at most |
+| sdi | kutal_ctrl | logic input | serial data, sampled on sclk rising |
+| csb | kutal_ctrl | logic input | frame select, active low; the code is written on its rising edge |
+| rst_n | kutal_ctrl | logic input | asynchronous reset, active low; sets code 100 |
+| sdo | kutal_ctrl | logic output | the previous frame, changing on sclk falling |
+| trim[2:0] | kutal_ctrl | logic output | to trim2..trim0 of kutal_lna |
 
-The trim code scales every bias current. Codes 000 and 111 set the reference current 19.5 to 19.8 %
-below and 21.4 to 21.8 % above code 100 at tt, ss_cold and ff_hot, monotonic in eight steps ([trim
-steps](results/trim_steps.md), `make trim-steps`). Every specification row holds at code 100 without
-trimming.
+## Register
+
+The trim register has one 8-bit frame, sent MSB first while csb is low.
+
+| bit | name | reset | description |
+|---|---|---|---|
+| 7 to 3 | reserved | 0 | write 0 |
+| 2 | trim2 | 1 | trim code, MSB |
+| 1 | trim1 | 0 | |
+| 0 | trim0 | 0 | trim code, LSB |
+
+The code scales every bias current. It is written on csb rising only when exactly eight sclk rising
+edges came since csb fell; a frame with no edge, fewer or more keeps the old code, and so does a
+frame during which rst_n was low. sdo returns the previous frame. csb must fall at least half an
+sclk period before the first rising edge and rise at least half a period after the last, and
+rst_n is released while csb is high. The design is described in [the control
+port](notes/kutal_ctrl.md).
+
+| code | reference current / code 100 | 400 MHz gain / code 100 (dB) |
+|---|---|---|
+| 000 | 0.803 | -1.59 |
+| 001 | 0.845 | -1.21 |
+| 010 | 0.892 | -0.82 |
+| 011 | 0.943 | -0.41 |
+| 100 | 1 | 0 |
+| 101 | 1.064 | +0.44 |
+| 110 | 1.136 | +0.89 |
+| 111 | 1.217 | +1.35 |
+
+The reference current is from [trim steps](results/trim_steps.md) (`make trim-steps`, bias on the
+schematic, tt) and the gain from the model bench at tt (`make model-params`, core extracted). Every
+specification row holds at the reset code 100 without trimming.
 
 ## Operating conditions
 
@@ -36,71 +74,96 @@ trimming.
 
 The corners are tt (1.2 V, 27 C), ss at 1.08 V and ff at 1.32 V, each at -40 and 85 C, with the
 passives slow at ss and fast at ff, and ff_hot_lowv (ff, 1.08 V, 85 C, slow passives), where IIP3
-was tightest.
+is tightest.
 
 ## Performance
 
-From `signoff run signoff/kutal.toml` of 2026-12-23, core extracted.
+From `signoff run signoff/kutal.toml` of 2026-12-23 (the CI run, SIGNOFF PASS),
+core extracted. Trim code 100 unless stated.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | ff_hot_lowv |
 |---|---|---|---|---|---|---|---|
 | gain, least 54-882 MHz (dB) | ≥ 12 | 16.56 | 15.96 | 15.17 | 17.82 | 16.89 | 16.40 |
 | NF, greatest 54-882 MHz (dB) | ≤ 4 | 3.05 | 3.53 | 2.79 | 3.37 | 2.60 | 3.33 |
 | S11, greatest 54-882 MHz (dB) | ≤ -8 | -12.63 | -12.22 | -12.52 | -11.55 | -12.40 | -12.55 |
-| IIP3, 400 and 420 MHz tones (dBm) | ≥ -12 | -1.98 | -4.35 | -4.59 | -7.00 | -1.84 | -8.05 |
-| CM loop phase margin (deg) | ≥ 55 | 89.6 | 88.8 | 86.3 | 89.0 | 89.7 | 91.8 |
-| start-up error, 0.1 us ramp (%), core schematic | ≤ 2 | 0.0005 | 0.0058 | 0.307 | 2e-7 | 6e-6 | 0.0057 |
-| start-up error, 10 us ramp (%), core schematic | ≤ 2 | 3e-6 | 3e-5 | 0.0009 | 2e-7 | 4e-8 | 3e-5 |
-| n-well current at 85 C (uA) | ≤ 1 | 0.010 | 0.0075 | 0.0075 | 0.013 | 0.013 | 0.0071 |
-| whole circuit from power-up, 400 MHz gain (dB) | ≥ 12 | 17.79 | 17.42 | 16.79 | 18.73 | 17.91 | 17.77 |
+| IIP3, 400 and 420 MHz tones of -30 dBm (dBm) | ≥ -12 | -1.97 | -4.35 | -4.57 | -6.99 | -1.85 | -8.05 |
+| CM loop phase margin (deg), schematic | ≥ 55 | 89.6 | 88.8 | 86.3 | 89.0 | 89.7 | 91.8 |
+| CM loop phase margin at codes 000 / 111 (deg), schematic | ≥ 55 | 86.4 / 92.4 | 86.1 / 91.2 | 81.9 / 90.0 | 86.6 / 91.3 | 85.8 / 93.1 | 89.4 / 93.8 |
+| Mp gate vcp, least of codes 000, 100, 111 (V) | ≥ 0.2 | 0.455 | 0.280 | 0.338 | 0.561 | 0.639 | 0.396 |
+| start-up error, 0.1 us ramp (%), core schematic | ≤ 2 | 0.00046 | 0.0058 | 0.307 | 9.5e-08 | 5.2e-06 | 0.0057 |
+| start-up error, 10 us ramp (%), core schematic | ≤ 2 | 2.8e-06 | 3.2e-05 | 0.00093 | 1.6e-08 | 3.7e-07 | 3.5e-05 |
+| start-up error at codes 000 and 111, worst of both ramps (%) | ≤ 2 | 0.00062 | 0.0074 | 0.356 | 7.1e-06 | 0.0025 | 0.0072 |
+| n-well current at 85 C (uA) | ≤ 1 | 0.010 | 0.008 | 0.008 | 0.013 | 0.013 | 0.007 |
+| whole circuit from power-up, 400 MHz gain, code 110 written (dB) | ≥ 12 | 18.67 | 18.10 | 17.70 | 19.59 | 18.88 | 18.56 |
+| reference current at code 110 over code 100, written by the logic | 1.10 to 1.17 | 1.136 | 1.125 | 1.134 | 1.136 | 1.145 | 1.128 |
+| model's 400 MHz gain against the transistors (dB) | ≤ 0.5 | 0.0012 | 0.0039 | 0.0025 | 0.0050 | 0.0038 | 0.0005 |
+| smallest trim step at 400 MHz (dB) | ≥ 0.2 | 0.376 | 0.317 | 0.380 | 0.376 | 0.392 | 0.362 |
+| trim codes monotonic (1 = yes) | ≥ 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| bias-node drift over 10 us from the operating point (mV) | ≤ 1 | 9e-07 | 4e-06 | 9e-07 | 1e-06 | 5e-06 | 2e-06 |
 | upper -3 dB frequency (GHz), stretch | ≥ 1.1 | 1.34 | 1.24 | 1.18 | 1.54 | 1.47 | 1.27 |
 | NF at 400 MHz (dB), stretch, typical | ≤ 2.8 | 2.54 | | | | | |
-| supply power (mW), row at typical only | ≤ 28 | 19.6 | 17.2 | 11.0 | 31.9 | 21.1 | 18.5 |
+| supply power (mW), row at typical only | ≤ 28 | 19.6 | | | | | |
 
-The supply power at the corners other than tt is from `signoff sim signoff/kutal.toml power` on the
-schematic before the core was drawn; the extracted core adds only capacitance, and the power at tt
-is the same on both. The well row runs every corner at 85 C, so the cold corners repeat the hot
-ones. The drawn core's own configuration, `signoff run signoff/kutal_core.toml`, ends SIGNOFF PASS:
-no DRC error in the kit's KLayout deck, an LVS match of 56 devices and 14 ports, and the noise
-figure with the core extracted (nf_core) of 3.05, 3.53, 2.79, 3.37 and 2.60 dB at tt, ss_hot,
-ss_cold, ff_hot and ff_cold. The layout is described in [the drawn core](notes/layout.md).
+The well row runs every corner at 85 C, so its cold corners repeat the hot ones. The supply power at
+the other corners (`signoff sim signoff/kutal.toml power`, core on the schematic before it was
+drawn; the extracted core adds only capacitance) is 17.2, 11.0, 31.9, 21.1 and 18.5 mW at ss_hot,
+ss_cold, ff_hot, ff_cold and ff_hot_lowv. Over the ten mismatch samples of the same run the gain is
+at least 16.04 dB, NF at most 3.15 dB and the start-up error at most 2.5e-5 % (10 us ramp). The
+logic's testbench and reset test report 0 failed checks and 0 unknown outputs, and its flow leaves
+setup slack 3.38 ns, hold slack 0.19 ns and no routing violation (see Control logic).
 
-![layout of the core](img/layout.png)
+The drawn core's own configuration, `signoff run signoff/kutal_core.toml`, ends SIGNOFF PASS in the
+same CI run: no DRC error in the kit's KLayout deck, an LVS match of 56 devices and 14 ports, and the
+noise figure with the core extracted (nf_core) at the five corners as in the nf row. The layout is
+described in [the drawn core](notes/layout.md).
+
+## Trim ends
 
 At the trim ends (codes 000 and 111) the common-mode loop keeps at least 81.9 deg of phase margin
 and vcp at least 0.28 V, start-up stays within 0.36 %, and at ss_hot and ff_hot_lowv with code 111
-the gain is at least 17.01 dB and IIP3 at least -8.88 dBm (same run). Over the five corners the gain
-at the trim ends is at least 13.52 dB (ss_cold, code 000), S11 at most -10.59 dB (ff_hot, code 111)
-and NF at most 3.83 dB (ss_hot, code 000) ([trim ends](results/trim_ends.md), `make trim-ends`, core
-extracted).
+the gain is at least 17.01 dB and IIP3 at least -8.88 dBm (the CI run above). Over the five
+corners the gain at the trim ends is at least 13.52 dB (ss_cold, code 000), S11 at most -10.59 dB
+(ff_hot, code 111) and NF at most 3.83 dB (ss_hot, code 000) ([trim ends](results/trim_ends.md),
+`make trim-ends`, core extracted).
 
 ## Crossings
 
 Every bench also ran at the crossings of the ranges: ss, 1.08 V, -40 C with fast passives; ff,
 1.08 V, 85 C with fast passives; ff, 1.08 V, -40 C; ss, 1.32 V, -40 C; sf and fs at 1.08 V, 85 C;
-tt at 1.08 and 1.32 V ([crossings](results/crossings.md), `make crossings`, core extracted). Every
-row is met there. The least figures are gain 15.51 dB (ss_cold_fastpas), S11 -11.42 dB
-(ff_hot_lowv_fastpas, code 111), IIP3 -8.00 dBm (ff_hot_lowv_fastpas, code 111), phase margin 75.6
-deg (ss_cold_fastpas, code 000) and whole-circuit gain 16.61 dB (ss_cold_fastpas). NF is at most
-3.56 dB (ff_hot_lowv_fastpas) and start-up at most 0.35 % (ss_cold_highv, code 111). The supply
-power there lies between 13.9 mW (ss_cold_fastpas) and 23.4 mW (ff_hot_lowv_fastpas).
+tt at 1.08 and 1.32 V ([crossings](results/crossings.md), `make crossings`, core extracted).
+
+Every row is met there, and the stretch row NF at 400 MHz, defined at tt, exceeds 2.8 dB at three
+of them (2.94 dB at fs_hot_lowv). The least figures are gain 15.51 dB (ss_cold_fastpas), S11
+-12.14 dB (ff_hot_lowv_fastpas), IIP3 -7.28 dBm and -8.00 dBm at code 111 (both
+ff_hot_lowv_fastpas), phase margin 75.6 deg (ss_cold_fastpas, code 000), vcp 0.284 V (fs_hot_lowv,
+code 111) and whole-circuit gain 17.47 dB (ss_cold_fastpas). NF is at most 3.56 dB
+(ff_hot_lowv_fastpas) and start-up at most 0.35 % (ss_cold_highv, code 111). The model's 400 MHz
+gain is within 0.012 dB of the transistors, the smallest trim step is 0.28 dB (fs_hot_lowv) with the
+codes monotonic, and the reference current written through the logic stands at 1.126 to 1.144 of
+code 100. The supply power lies between 13.9 mW (ss_cold_fastpas) and 23.4 mW
+(ff_hot_lowv_fastpas).
 
 ## Linearity
 
+IIP3 depends on the tone level, because the third-order terms of the input stage and of M3 partly
+cancel at small signals. At tt it is +1.72, -1.98 and -7.80 dBm from tones of -35, -30 and
+-20 dBm, and at -20 dBm it lies between -7.94 and -7.66 dBm at every corner ([IIP3 against tone
+level](results/iip3_level.md), `make iip3-level`, core extracted, 500 ns transients). The run at
+tt with -40 dBm tones gives no figure: its 380 MHz product stands only five times above the
+spectral floor of the 100 ns window, against the ten times the IIP3 script asks. The row is defined
+at -30 dBm.
+
+![IIP3 against tone level](img/iip3_level.png)
+
 IIP3 across the band, from tone pairs at f1 and f1 + 20 MHz, lies between -7.62 dBm (ff_hot, 60 and
 80 MHz) and +4.28 dBm (tt, 860 MHz) ([IIP3 across the band](results/iip3_band.md), `make
-iip3-band`, core extracted). IIP3 depends on the tone level, because the third-order terms of the
-input stage and of M3 partly cancel at small signals. At tt it is +1.56, -1.98 and -7.80 dBm from
-tones of -35, -30 and -20 dBm, and at -20 dBm it is between -7.94 and -7.66 dBm at every corner
-([IIP3 against tone level](results/iip3_level.md), `make iip3-level`, core extracted). The run at tt
-with -40 dBm tones gives no figure: its 380 MHz product stands only five times above the spectral
-floor of the 100 ns window, against the ten times the IIP3 script asks. The row is defined at
--30 dBm.
+iip3-band`, core extracted, 500 ns transients).
 
 ## Mismatch
 
-Over 30 fixed-seed samples at tt ([mismatch](results/mismatch30.md), `make mismatch30`, core
-extracted):
+Over the 10 fixed-seed samples of the CI run at tt the gain is at least 16.04 dB, NF at most
+3.15 dB and the start-up error at most 2.5e-5 % (10 us ramp). Over 30 samples at tt
+([mismatch](results/mismatch30.md), `make mismatch30`, core extracted):
 
 | figure | least | greatest | sigma |
 |---|---|---|---|
@@ -115,11 +178,89 @@ dominates (about 7 % and 8 % sigma of the currents, from runs of the bias block 
 
 ## Curves
 
-Made by `make plots` (`tools/plots.py`), the ac and noise benches at five corners, core extracted.
+Each curve is drawn by `make plots` (tools/plots.py) from the run named below it.
 
 ![gain and S11 at five corners](img/gain_s11.png)
 
 ![noise figure at five corners](img/nf.png)
+
+Gain, S11 and NF: `signoff sim signoff/kutal.toml ac noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold
+--samples 0`, core extracted. NF is greatest at the lower band edge, and at 400 MHz it is 2.1 to
+3.0 dB over the corners.
+
+![bias start-up](img/startup.png)
+
+Start-up after a 0.1 us supply ramp: `signoff sim signoff/kutal.toml startup --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --at tramp=1e-7`, core on the schematic. The
+reference settles within the ramp; the supply current follows as the coupled gate and well networks
+settle, last at ss_cold.
+
+![model against transistors](img/model.png)
+
+The real-number model against the transistors: the model bench of `make model-params` at the six
+corners, core extracted.
+
+![layout of the core](img/layout.png)
+
+The drawn core (`make layout-plot`): 242 x 510 um, the input wells apart and mirrored about the
+core's axis, 26 MIM units.
+
+## Real-number model
+
+model/kutal_lna_model.sv models the whole LNA for chip simulations in Icarus or Verilator, at a fixed
+10 ps step: the differential pin voltage in (a real), the trim code, and the differential output
+into the mixer. It carries the gain with a first-order high-pass and a second-order low-pass edge,
+noise added at the pins from the NF, a cubic from the IIP3 and the gain of each trim code. Its
+equations, what it leaves out, and how it is fitted are in [the model](notes/model.md).
+
+The parameters of each corner are generated by the model bench (`make model-params`, core
+extracted) into model/params/kutal_lna_CORNER.svh, each a macro of parameter overrides. The model's
+defaults are those of tt.
+
+```systemverilog
+`include "model/params/kutal_lna_ss_hot.svh"
+
+real vin, vout;
+kutal_lna_model `KUTAL_LNA_SS_HOT u_lna (.vin(vin), .trim(trim), .vout(vout));
+```
+
+Set NOISE to 0 for a noiseless run, and SEED to draw another noise sequence; the noise assumes a
+matched 50 ohm source and is white up to 50 GHz, so it must be band-limited by what follows.
+
+The parameters, rounded (model/params/ holds them to six digits):
+
+| parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold | ff_hot_lowv |
+|---|---|---|---|---|---|---|
+| GAIN_DB | 18.17 | 17.89 | 17.31 | 19.00 | 18.21 | 18.22 |
+| F_HP_HZ (MHz) | 1.74 | 1.44 | 1.09 | 2.93 | 2.18 | 1.48 |
+| F_LP_HZ (GHz) | 1.97 | 1.89 | 1.78 | 2.23 | 2.10 | 1.90 |
+| Q_LP | 0.50 | 0.48 | 0.48 | 0.51 | 0.51 | 0.49 |
+| NF_DB | 2.54 | 3.00 | 2.41 | 2.66 | 2.11 | 2.83 |
+| IIP3_DBM | -1.98 | -4.34 | -4.53 | -7.00 | -1.84 | -8.05 |
+| TRIM0_DB | -1.59 | -1.35 | -1.61 | -1.58 | -1.69 | -1.50 |
+| TRIM1_DB | -1.21 | -1.02 | -1.23 | -1.20 | -1.29 | -1.13 |
+| TRIM2_DB | -0.82 | -0.68 | -0.83 | -0.81 | -0.88 | -0.76 |
+| TRIM3_DB | -0.41 | -0.34 | -0.42 | -0.41 | -0.45 | -0.38 |
+| TRIM4_DB | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| TRIM5_DB | 0.44 | 0.34 | 0.45 | 0.43 | 0.47 | 0.39 |
+| TRIM6_DB | 0.89 | 0.68 | 0.91 | 0.86 | 0.97 | 0.78 |
+| TRIM7_DB | 1.35 | 0.99 | 1.40 | 1.30 | 1.49 | 1.16 |
+
+At 400 MHz the model's gain is within 0.005 dB of the transistors' at every corner, and its
+fitted form within 0.009 dB of them from 54 to 882 MHz (model row and `fit_band_error_db` of the
+CI run). Out of the band it is within 0.07 dB from 1 MHz to 3 GHz at tt and reads 2 to 5 dB low
+at 10 GHz.
+
+## Control logic
+
+kutal_ctrl goes through the kit's stock OpenROAD flow (`flow/run.sh`, ihp-sg13g2, sclk at 50 MHz,
+slow and fast corners with a 5 % derate): in the CI run the worst setup slack is 3.38 ns, the
+worst hold slack 0.19 ns, and no violation is left after detailed routing. Its testbench
+around the model (Icarus and Verilator) and its reset test (Icarus) report no failed check and no
+unknown output. In the whole-circuit function bench the logic, compiled for d_cosim, writes code 110
+through the kit's sg13g2_buf_1 cells after rst_n is released at 0.5 us; the reference current then
+stands at 1.125 to 1.145 times its value at code 100 over the corners, against 1.136 expected.
+With the bit order reversed in a copy of the logic it reads 0.943 at tt, the ratio of code 011.
 
 ## Operating point and bias
 
@@ -127,9 +268,10 @@ The core's currents, transconductances and bias voltages at the corners are in [
 point](results/operating_point.md) (`make optable`, schematic). At tt, code 100, M1 carries 1.52 mA,
 M2 5.25 mA and M3 1.14 mA a side, and the supply draws 16.4 mA. The common-mode input admittance of
 the pins with the chokes removed has a real part of at least 1.19 mS from 1 MHz to 10 GHz at every
-corner and crossing ([Ycm](results/ycm.md), `make ycm`, core extracted), so the board needs no common-mode
-termination for stability. Through both supply ramps every internal node of the bias generator
-stays between -11 mV and 1.052 V ([bias nodes](results/bias_nodes.md), `make bias-nodes`).
+corner and crossing ([Ycm](results/ycm.md), `make ycm`, core extracted), so the board needs no
+common-mode termination for stability. Through both supply ramps every internal node of the bias
+generator stays between -11 mV and 1.052 V ([bias nodes](results/bias_nodes.md), `make
+bias-nodes`).
 
 The gate nets of M1, M2 and M3 each carry a minimum p+ diode in an n-well at vdd against the
 plasma charge of their MIM plates (antenna rule Ant.b). The kit's antenna deck, which signoff does
@@ -138,5 +280,6 @@ not run, reports no violation on the drawn core.
 ## Design notes
 
 The blocks are described in [the core](notes/kutal_core.md), [its layout](notes/layout.md), [the bias
-generator](notes/kutal_bias.md) and [the common-mode amplifier](notes/kutal_cmfb.md). The
-measurement scripts are described in [measurement](notes/measurement.md).
+generator](notes/kutal_bias.md), [the common-mode amplifier](notes/kutal_cmfb.md), [the control
+port](notes/kutal_ctrl.md) and [the model](notes/model.md). The measurement scripts are described in
+[measurement](notes/measurement.md).

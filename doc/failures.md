@@ -241,3 +241,15 @@ Seen when the model deck selected KLU for its transient (80 s instead of 94 s at
 and `reset` in the control section do not change the solver that the netlist's `.options klu` set,
 and .noise refuses KLU. Fix: the noise run is a second ngspice process (benches/model_noise.sp) with
 the sparse solver; the eight trim codes still run in the first.
+
+## CI took 36.4 minutes on two cores with the model, the logic and the flow
+Seen in the first clean-clone `.ci/run` pinned to two cores after they landed (2183 s, green). Cause:
+signoff gives each planted fault an equal share of -j, so with two cores and four faults the model
+fault ran its six corners one at a time (12.8 minutes); the plain Newton solve of every operating
+point failed before gmin stepping found it, up to 20 s a run at ss_cold; and the IIP3 bench ran
+350 ns. Fix: `signoff run -j` at least 8 in `.ci/run`, so that the model fault runs two corners
+at a time, and noopiter in the configuration's options (same figures at tt, ss_cold and ff_hot).
+A 300 ns IIP3 bench with the window from 200 ns was tried and dropped, because it gave no figure at
+code 111 at ss_cold and at the crossing ss_cold_highv. KLU for the function, opcheck and cmloop
+decks and ten points a decade for the loop gain were tried and dropped: neither saved time.
+CI_AFTER

@@ -45,6 +45,18 @@ the available power of each tone,
 
 and iip3_dbm is the lower of the two.
 
+The row's bench runs 350 ns and takes the window from 250 ns, where the slowest networks (the 2 nF
+source blocks and the coupled gate and well networks, disturbed as the tones rectify) have settled:
+on the 500 ns runs of the eight IIP3 cases of the CI run, the window from 250 ns read within
+0.02 dB of the one from 400 ns. A window from 200 ns read within 0.06 dB on those eight, but gave
+no figure at code 111 at ss_cold and at the crossing ss_cold_highv, where the product stood less
+than ten times above the one-bin floor. The recorded runs against tone level and across the band keep
+500 ns, because at small tones the product stands less far above the floor. Linear resampling of
+the raw leaves a floor of its own that the one-bin test does not see: a cubic of known intercept
+sampled at 50 ps read 0.02 dB lower than at 10 ps with the product 55 dB below the tones, and
+0.2 dB lower with it 75 dB below. The bench's 63 ps steps therefore read IIP3 a few hundredths of
+a dB low at -30 dBm tones, and steps of 69 ps moved it by 0.07 dB at tt.
+
 ## Loop gain (cmloop.py)
 
 The common-mode loop is cut at vcp, the one node that carries it alone, by a 0 V source Vt from the

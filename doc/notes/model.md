@@ -57,7 +57,9 @@ tools/modelfit.py then fits GAIN_DB, F_HP_HZ, F_LP_HZ and Q_LP by least squares 
 over 1 MHz to 3 GHz, takes the trim steps from the eight 400 MHz gains, NF from the noise run (the
 project's NF script) and IIP3 from the transient over 200 to 300 ns (the project's IIP3 script).
 The two-tone window from 200 ns gave the IIP3 of the 400 to 500 ns window within 0.06 dB at the
-six corners and two codes of the IIP3 row. The fitted model then runs in Icarus with a 1 mV tone at
+six corners and two codes of the IIP3 row; it is 50 ns shorter than the IIP3 row's own window, which
+keeps the model fault's six runs in CI shorter, and it gave a figure at code 100 at the six corners
+and the eight crossings (`make crossings`). The fitted model then runs in Icarus with a 1 mV tone at
 400 MHz and its noise on (tb/kutal_lna_tone_tb.sv, 100 ns after 100 ns of settling, correlated with
 sine and cosine), and the bench prints:
 

@@ -1,6 +1,6 @@
 # Every bench at the crossings (core extracted and start-up on the schematic)
 
-Made by `signoff sim sweeps/sweeps.toml ac noise iip3 cmloop startup power well function opcheck --corner ss_cold_fastpas,ff_hot_lowv_fastpas,ff_cold_lowv,ss_cold_highv,sf_hot_lowv,fs_hot_lowv,tt_lowv,tt_highv --samples 0`, then `python3 tools/sweeptable.py`.
+Made by `signoff sim sweeps/sweeps.toml ac noise iip3 cmloop startup power well function opcheck model --corner ss_cold_fastpas,ff_hot_lowv_fastpas,ff_cold_lowv,ss_cold_highv,sf_hot_lowv,fs_hot_lowv,tt_lowv,tt_highv --samples 0`, then `python3 tools/sweeptable.py`.
 
 ## ac
 
@@ -62,37 +62,37 @@ Made by `signoff sim sweeps/sweeps.toml ac noise iip3 cmloop startup power well 
 
 ## function
 
-| case | gain_db | vin_rms | vout_rms |
-|---|---|---|---|
-| ff_cold_lowv | 16.84 | 0.002271 | 0.01579 |
-| ff_hot_lowv_fastpas | 17.52 | 0.002193 | 0.01648 |
-| fs_hot_lowv | 17.08 | 0.002355 | 0.01683 |
-| sf_hot_lowv | 17.73 | 0.002296 | 0.01769 |
-| ss_cold_fastpas | 16.61 | 0.00238 | 0.0161 |
-| ss_cold_highv | 17.91 | 0.002364 | 0.01858 |
-| tt_highv | 18.3 | 0.002218 | 0.01824 |
-| tt_lowv | 17.17 | 0.002346 | 0.01695 |
+| case | gain_db | nref_reset | nref_written | trim_ratio | vin_rms | vout_rms |
+|---|---|---|---|---|---|---|
+| ff_cold_lowv | 17.75 | 0.05133 | 0.05837 | 1.137 | 0.002198 | 0.01696 |
+| ff_hot_lowv_fastpas | 18.18 | 0.08163 | 0.09209 | 1.128 | 0.002159 | 0.01751 |
+| fs_hot_lowv | 17.72 | 0.07653 | 0.08628 | 1.127 | 0.002327 | 0.01789 |
+| sf_hot_lowv | 18.44 | 0.07745 | 0.08721 | 1.126 | 0.002254 | 0.01883 |
+| ss_cold_fastpas | 17.47 | 0.04638 | 0.05268 | 1.136 | 0.002315 | 0.0173 |
+| ss_cold_highv | 18.89 | 0.05104 | 0.05842 | 1.144 | 0.002285 | 0.0201 |
+| tt_highv | 19.23 | 0.06998 | 0.07975 | 1.14 | 0.002144 | 0.01961 |
+| tt_lowv | 18 | 0.06234 | 0.07049 | 1.131 | 0.002286 | 0.01815 |
 
 ## iip3
 
 | case | iip3_dbm | iip3_hi_dbm | iip3_lo_dbm |
 |---|---|---|---|
-| ff_cold_lowv | -1.077 | -0.2269 | -1.077 |
-| ff_cold_lowv_code_7 | -3.731 | -3.171 | -3.731 |
-| ff_hot_lowv_fastpas | -7.278 | -7.194 | -7.278 |
-| ff_hot_lowv_fastpas_code_7 | -7.998 | -7.909 | -7.998 |
-| fs_hot_lowv | -6.955 | -6.909 | -6.955 |
-| fs_hot_lowv_code_7 | -7.795 | -7.71 | -7.795 |
-| sf_hot_lowv | -4.659 | -4.627 | -4.659 |
-| sf_hot_lowv_code_7 | -6.302 | -6.201 | -6.302 |
-| ss_cold_fastpas | 0.8793 | 2.458 | 0.8793 |
-| ss_cold_fastpas_code_7 | 2.585 | 2.585 | 3.771 |
-| ss_cold_highv | -3.96 | -3.96 | -3.91 |
-| ss_cold_highv_code_7 | -0.3148 | -0.3148 | -0.2512 |
-| tt_highv | -2.061 | -1.691 | -2.061 |
-| tt_highv_code_7 | -4.328 | -4.052 | -4.328 |
-| tt_lowv | -2.32 | -2.32 | -2.252 |
-| tt_lowv_code_7 | -4.67 | -4.517 | -4.67 |
+| ff_cold_lowv | -1.065 | -0.2273 | -1.065 |
+| ff_cold_lowv_code_7 | -3.732 | -3.171 | -3.732 |
+| ff_hot_lowv_fastpas | -7.28 | -7.189 | -7.28 |
+| ff_hot_lowv_fastpas_code_7 | -7.999 | -7.908 | -7.999 |
+| fs_hot_lowv | -6.96 | -6.905 | -6.96 |
+| fs_hot_lowv_code_7 | -7.788 | -7.711 | -7.788 |
+| sf_hot_lowv | -4.659 | -4.633 | -4.659 |
+| sf_hot_lowv_code_7 | -6.304 | -6.206 | -6.304 |
+| ss_cold_fastpas | 0.8734 | 2.485 | 0.8734 |
+| ss_cold_fastpas_code_7 | 2.59 | 2.59 | 3.78 |
+| ss_cold_highv | -3.957 | -3.957 | -3.911 |
+| ss_cold_highv_code_7 | -0.3732 | -0.2941 | -0.3732 |
+| tt_highv | -2.02 | -1.726 | -2.02 |
+| tt_highv_code_7 | -4.317 | -4.059 | -4.317 |
+| tt_lowv | -2.331 | -2.331 | -2.248 |
+| tt_lowv_code_7 | -4.663 | -4.525 | -4.663 |
 
 ## noise
 
@@ -111,14 +111,14 @@ Made by `signoff sim sweeps/sweeps.toml ac noise iip3 cmloop startup power well 
 
 | case | idd_drift_pct | op_drift_mv |
 |---|---|---|
-| ff_cold_lowv | 4.191e-07 | 1.156e-06 |
-| ff_hot_lowv_fastpas | 6.737e-08 | 8.596e-07 |
-| fs_hot_lowv | 1.891e-07 | 1.053e-06 |
-| sf_hot_lowv | 5.021e-08 | 2.547e-06 |
-| ss_cold_fastpas | 1.335e-07 | 3.395e-06 |
-| ss_cold_highv | 4.884e-08 | 5.951e-06 |
-| tt_highv | 9.556e-08 | 4.38e-06 |
-| tt_lowv | 1.804e-07 | 1.78e-06 |
+| ff_cold_lowv | 1.962e-07 | 1.001e-06 |
+| ff_hot_lowv_fastpas | 2.845e-07 | 1.167e-06 |
+| fs_hot_lowv | 2.01e-07 | 1.929e-06 |
+| sf_hot_lowv | 2.064e-07 | 2.716e-06 |
+| ss_cold_fastpas | 8.586e-07 | 4.728e-06 |
+| ss_cold_highv | 8.808e-07 | 4.906e-06 |
+| tt_highv | 2.14e-07 | 4.584e-06 |
+| tt_lowv | 4.724e-07 | 2.649e-06 |
 
 ## power
 
