@@ -247,9 +247,9 @@ Seen in the first clean-clone `.ci/run` pinned to two cores after they landed (2
 signoff gives each planted fault an equal share of -j, so with two cores and four faults the model
 fault ran its six corners one at a time (12.8 minutes); the plain Newton solve of every operating
 point failed before gmin stepping found it, up to 20 s a run at ss_cold; and the IIP3 bench ran
-350 ns. Fix: `signoff run -j` at least 8 in `.ci/run`, so that the model fault runs two corners
-at a time, and noopiter in the configuration's options (same figures at tt, ss_cold and ff_hot).
-A 300 ns IIP3 bench with the window from 200 ns was tried and dropped, because it gave no figure at
-code 111 at ss_cold and at the crossing ss_cold_highv. KLU for the function, opcheck and cmloop
-decks and ten points a decade for the loop gain were tried and dropped: neither saved time.
-CI_AFTER
+350 ns. Fix: noopiter in the configuration's options (same figures at tt, ss_cold and ff_hot).
+Tried and dropped: `signoff run -j 8` on the two cores, so that the model fault would run two
+corners at a time, made the sign-off stage 1827 s instead of 1315 s and the faults no faster; a
+300 ns IIP3 bench with the window from 200 ns gave no figure at code 111 at ss_cold and at the
+crossing ss_cold_highv; KLU for the function, opcheck and cmloop decks and ten points a decade for
+the loop gain saved no time. CI_AFTER
