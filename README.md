@@ -82,7 +82,12 @@ with NumPy, SciPy, pytest and matplotlib.
     make test       # the measurement and fitting scripts' tests (python3 -m pytest -q tests)
 
 `make signoff` builds the drawn core and the logic for d_cosim (`make layout extract rtl`) and runs
-the whole sign-off of both configurations, as CI does in `.ci/run`. CI_TIME `make bench-NAME` and
+the whole sign-off of both configurations, as CI does in `.ci/run`. A fresh clone's `.ci/run` (CI=true, empty HOME) pinned to two cores of
+this machine with `taskset -c 0,1` took 34.8 minutes (2087 s) on 2026-12-23 and ended green: 1389 s
+of sign-off rows, 642 s of planted faults, the rest tests, layout, extraction and the drawn core's
+configuration. That is above the 30 minutes aimed at, because signoff gives each of the four
+planted faults one of the two cores, so the model fault reruns the model bench (about 2 minutes,
+most of it a 300 ns two-tone transient) at its six corners one after another. `make bench-NAME` and
 `make corners-NAME` run one bench; `make model`, `make ctrl` and `make flow` run the model's fit at
 tt, the logic's testbench and its flow, and `make model-params` writes the model's parameters of
 the six corners into model/params/. `make sweeps` remakes every recorded run in doc/results/
