@@ -37,9 +37,12 @@ let vout = v(outp) - v(outn)
 write model_tran.raw vout
 
 * 400 MHz gain at the other trim codes
+* The plots are destroyed first, so that a code whose analysis fails writes no raw file rather
+* than the previous code's gain.
 foreach code 0 1 2 3 5 6 7
   alterparam code = $code
   reset
+  destroy all
   ac lin 1 400e6 400e6
   let gain = v(outp,outn)/v(inp,inn)
   set raw = "model_code{$code}.raw"

@@ -298,7 +298,8 @@ on.
        in the function bench, run once at tt
      - smallest step 0.317 dB (ss_hot), the eight codes monotonic at every corner; ratio 1.125 to
        1.145 over the corners against 1.136 expected; the reversed bit order fails 52 checks of
-       the logic's bench, and on transistors writes 011 and reads 0.943 (function bench, tt)
+       the logic's bench, and on transistors writes 011 and reads 0.943 (one function-bench run at
+       tt outside CI, core extracted)
    * - P5
      - CI time on 2 cores
      - the aim of 30 minutes must be shown as the run grows

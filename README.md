@@ -60,10 +60,11 @@ each corner, the crossings, the trim ends, mismatch and the curves are in the
 | stretch: upper -3 dB frequency | ≥ 1.1 GHz | 1.34 GHz | 1.18 GHz (ss_cold) |
 | stretch: NF at 400 MHz, typical | ≤ 2.8 dB | 2.54 dB | |
 
-The four planted faults are caught: the common-mode amplifier's inputs swapped (cm_loop_pm), the
-peaking coils written as 30 nH (the model row, 0.89 dB at tt), the trim bits reversed (the logic's
-testbench, 52 failed checks), and the two input wells drawn as one (LVS of kutal_core.toml); a
-fifth, a start-up circuit that never kicks, fails the start-up row. `signoff/pending` is empty.
+In the same run's fault check the four planted faults are caught: the common-mode amplifier's
+inputs swapped (cm_loop_pm), the peaking coils written as 30 nH (the model row, 0.69 to 1.10 dB over
+the corners), the trim bits reversed (the logic's testbench, 52 failed checks), and the two input
+wells drawn as one (LVS of kutal_core.toml); a fifth, a start-up circuit that never kicks, fails
+the start-up row. `signoff/pending` is empty.
 
 What each design-review finding is shown by is in the [review table](doc/design_review.rst), and
 the failures met on the way are in [failures](doc/failures.md).

@@ -260,7 +260,8 @@ around the model (Icarus and Verilator) and its reset test (Icarus) report no fa
 unknown output. In the whole-circuit function bench the logic, compiled for d_cosim, writes code 110
 through the kit's sg13g2_buf_1 cells after rst_n is released at 0.5 us; the reference current then
 stands at 1.125 to 1.145 times its value at code 100 over the corners, against 1.136 expected.
-With the bit order reversed in a copy of the logic it reads 0.943 at tt, the ratio of code 011.
+With the bit order reversed in a copy of the logic it reads 0.943, the ratio of code 011 (one run
+of the function bench at tt, core extracted, outside CI).
 
 ## Operating point and bias
 

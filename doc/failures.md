@@ -254,3 +254,15 @@ corners at a time, made the sign-off stage 1827 s instead of 1315 s and the faul
 crossing ss_cold_highv; KLU for the function, opcheck and cmloop decks and ten points a decade for
 the loop gain saved no time. Not mended: the final run took 2087 s (1389 s of rows, 642 s of
 faults), above the aim, and the model fault's six runs still share one core.
+
+## The datasheet's curves named the wrong netlist
+Seen when the curves were redrawn: the gain and NF plots said "schematic" with the core extracted.
+Cause: the title came from the netlist column of signoff's values.csv, which says schematic whenever
+any block of a row has no layout (the bias and the common-mode amplifier never do). Fix: the plot
+script reads each case's netlist file and names the core's own view.
+
+## The IIP3 sweeps lost points when the IIP3 bench was shortened
+Seen in `make iip3-level` after the row's bench went to 350 ns: ff_cold at -35 and -40 dBm gave no
+figure, beside tt at -40 dBm, because small tones leave the product close to the floor of an
+unsettled window. Fix: the run length is a deck parameter (tstop); the sweeps run 500 ns with the
+window from 400 ns as before, and only tt at -40 dBm stays a listed miss.

@@ -81,6 +81,7 @@ A whole bench takes about two minutes a corner, most of it the transient (80 s) 
 
 tests/faults/peaking_30n.patch writes both peaking coils as 30 nH instead of 3 nH. Each then
 resonates with the output and mixer capacitance inside the band, and the 400 MHz gain rises by
-1.8 dB to 19.6 dB at tt. The gain, NF and S11 rows still pass, but the fitted form cannot follow the
-in-band peak: the model's 400 MHz gain misses by 0.89 dB at tt and ss_cold (fit error 1.2 dB over
-the band), and the model row fails.
+1.8 dB to 19.6 dB at tt (core extracted). The gain, NF and S11 rows still pass, but the fitted form cannot follow the
+in-band peak: in the CI run's fault check the model's 400 MHz gain misses by 0.69 to 1.10 dB over
+the six corners (0.89 dB at tt, with a fit error of 1.24 dB over the band), and the model row
+fails.
