@@ -306,6 +306,6 @@ on.
      - minor
      - ``taskset -c 0,1 bash .ci/run`` timed once and recorded in the README
      - the timed run
-     - 2087 s (34.8 minutes) on two cores, green, with the model, the logic and its flow: above
+     - 2006 s (33.4 minutes) on two cores, green, with the model, the logic and its flow: above
        the aim, because the model fault's six runs share one core (see the design failures); the
        run before the model and the logic took 1093 s here and 441 s on the CI system

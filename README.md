@@ -84,8 +84,8 @@ with NumPy, SciPy, pytest and matplotlib.
 
 `make signoff` builds the drawn core and the logic for d_cosim (`make layout extract rtl`) and runs
 the whole sign-off of both configurations, as CI does in `.ci/run`. A fresh clone's `.ci/run` (CI=true, empty HOME) pinned to two cores of
-this machine with `taskset -c 0,1` took 34.8 minutes (2087 s) on 2026-12-23 and ended green: 1389 s
-of sign-off rows, 642 s of planted faults, the rest tests, layout, extraction and the drawn core's
+this machine with `taskset -c 0,1` took 33.4 minutes (2006 s) on 2026-12-23 and ended green: 1248 s
+of sign-off rows, 706 s of planted faults, the rest tests, layout, extraction and the drawn core's
 configuration. That is above the 30 minutes aimed at, because signoff gives each of the four
 planted faults one of the two cores, so the model fault reruns the model bench (about 2 minutes,
 most of it a 300 ns two-tone transient) at its six corners one after another. `make bench-NAME` and

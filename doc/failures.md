@@ -252,7 +252,7 @@ Tried and dropped: `signoff run -j 8` on the two cores, so that the model fault 
 corners at a time, made the sign-off stage 1827 s instead of 1315 s and the faults no faster; a
 300 ns IIP3 bench with the window from 200 ns gave no figure at code 111 at ss_cold and at the
 crossing ss_cold_highv; KLU for the function, opcheck and cmloop decks and ten points a decade for
-the loop gain saved no time. Not mended: the final run took 2087 s (1389 s of rows, 642 s of
+the loop gain saved no time. Not mended: the last run took 2006 s (1248 s of rows, 706 s of
 faults), above the aim, and the model fault's six runs still share one core.
 
 ## The datasheet's curves named the wrong netlist
