@@ -14,7 +14,7 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Vemf emf 0 dc 0
 Xlna inp inn outp outn trim2 trim1 trim0 vdd 0 kutal_lna
 .control
-set nodes = ( vn np rs r4a r4b r4c t1 r2a t0 nref ns xr q yg wd wa wg wx dd vc vb2r d2r f2 x2 vb3r d3r f3 x3 )
+set nodes = ( vn np rs r4a r4b r4c t1 r2a t0 nref ns xr q yg vr sp sv ka ks wd wa wg wx t cd dd vc vb2r d2r f2 x2 vb3r d3r f3 x3 )
 set saved = ( v(vdd) )
 foreach n $nodes
   set saved = ( $saved v(xlna.xloop.xsup.xbias.$n) )
@@ -82,6 +82,20 @@ meas tran f3_min_v min v(xlna.xloop.xsup.xbias.f3)
 meas tran f3_max_v max v(xlna.xloop.xsup.xbias.f3)
 meas tran x3_min_v min v(xlna.xloop.xsup.xbias.x3)
 meas tran x3_max_v max v(xlna.xloop.xsup.xbias.x3)
+meas tran vr_min_v min v(xlna.xloop.xsup.xbias.vr)
+meas tran vr_max_v max v(xlna.xloop.xsup.xbias.vr)
+meas tran sp_min_v min v(xlna.xloop.xsup.xbias.sp)
+meas tran sp_max_v max v(xlna.xloop.xsup.xbias.sp)
+meas tran sv_min_v min v(xlna.xloop.xsup.xbias.sv)
+meas tran sv_max_v max v(xlna.xloop.xsup.xbias.sv)
+meas tran ka_min_v min v(xlna.xloop.xsup.xbias.ka)
+meas tran ka_max_v max v(xlna.xloop.xsup.xbias.ka)
+meas tran ks_min_v min v(xlna.xloop.xsup.xbias.ks)
+meas tran ks_max_v max v(xlna.xloop.xsup.xbias.ks)
+meas tran t_min_v min v(xlna.xloop.xsup.xbias.t)
+meas tran t_max_v max v(xlna.xloop.xsup.xbias.t)
+meas tran cd_min_v min v(xlna.xloop.xsup.xbias.cd)
+meas tran cd_max_v max v(xlna.xloop.xsup.xbias.cd)
 
 * worst of all nodes against -0.1 V and vdd + 0.1 V
 let vdd_end = v(vdd)[length(v(vdd)) - 1]

@@ -13,8 +13,9 @@ Cbn an bn 2n
 Vip bp inp 0
 Vin bn inn 0
 
-* chokes
-Xchp inp vdd coil_q10 l=200n
-Xchn inn vdd coil_q10 l=200n
+* chokes, the Q-10 model unless choke_rdc is zero or more (an ideal 200 nH with that resistance)
+.param choke_rdc=-1
+Xchp inp vdd coil_q10 l=200n rdc={choke_rdc}
+Xchn inn vdd coil_q10 l=200n rdc={choke_rdc}
 
 .include load.sp

@@ -13,7 +13,7 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Vemf emf 0 dc 0
 Xcg  inp inn dp dn wp wn vg vw vcas vdd 0 kutal_cg
 Xsum inp inn dp dn outp outn lp ln vb2 vb3 vcp vdd 0 kutal_sum
-Xsup lp ln vg vw vcas vb2 vb3 vcp trim2 trim1 trim0 vdd 0 kutal_support
+Xsup inp inn lp ln vg vw vcas vb2 vb3 vcp trim2 trim1 trim0 vdd 0 kutal_support
 .control
 set probes = ( v(xsup.xbias.nref) @n.xcg.xm1p.nsg13_lv_pmos[ids] @n.xcg.xm1n.nsg13_lv_pmos[ids] @n.xsum.xm2p.nsg13_lv_nmos[ids] @n.xsum.xm2n.nsg13_lv_nmos[ids] @n.xsum.xm3p.nsg13_lv_nmos[ids] @n.xsum.xm3n.nsg13_lv_nmos[ids] @n.xsum.xmpp.nsg13_lv_pmos[ids] @n.xsum.xmpn.nsg13_lv_pmos[ids] i(vdd) )
 save $probes

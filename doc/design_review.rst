@@ -1,12 +1,12 @@
 KUTAL review table
 ==================
 
-Every finding of the reviews of the plan (R1-R11, S1-S3, P1-P5) and of the first cut (D1-D15),
-with its failing case, its severity, the fix or the reason for none, and the test or run that
+Every finding of the reviews of the plan (R1-R11, S1-S3, P1-P5), of the first cut (D1-D15), of the
+drawn design (V1-V6) and of the modes plan (M1-M5), with its failing case, its severity, the fix or the reason for none, and the test or run that
 covers it with what that run shows today. "Row" means a row of ``signoff/kutal.toml``, run whole in
 CI by ``signoff run``. "Run" means a Makefile target whose tables are in ``doc/results/``. Row
 figures are from the run of ``signoff run signoff/kutal.toml`` of 2026-12-23 with the core drawn
-and extracted (the bias generator and the common-mode amplifier on their schematics, and the
+and extracted with its wiring's resistance and capacitance (the bias generator and the common-mode amplifier on their schematics, and the
 start-up deck on the core's schematic). Figures of the recorded runs say which netlist they rest
 on.
 
@@ -243,9 +243,12 @@ on.
      - The vcas sink has 5 mV above VDSAT at ss_hot
      - XMCS nearly in triode
      - minor
-     - The sink is an rppd resistor, and vcas moved down so M1 keeps room
-     - ``make optable``
-     - M1 above VDSAT at every corner, M1c by 86 mV or more
+     - vcas comes from a replica finger of M1c whose main sink (XMCS) sits on its drain, 0.24 V
+       above vcas, so it stays saturated; only a 2.4 uA sink is on vcas
+     - headroom bench at every corner, crossing and code (schematic); row headroom
+     - M1 and M1c at least 67 mV above VDSAT at every corner, crossing and code with no
+       signal (schematic); vcas falls to 0.08 V at ss_cold, where the small sink leaves
+       saturation and M1 and M1c keep at least 0.18 V
    * - D14
      - Supply power at ff_hot is not given
      - 29.0 mW at ff_hot
@@ -266,9 +269,14 @@ on.
      - The CG drain has no room for the IIP3 signal or code 111
      - the stack keeps 0.14-0.23 V on each peak against 2 × 0.2 V
      - serious
-     - R_D (1.2 I1 + 0.4 mA) <= 1.067 V - 2 VDSAT at the hot low-supply corners
-     - rows gain_code111 and iip3_code111 at ss_hot and ff_hot_lowv
-     - gain 17.01 and 17.59 dB, IIP3 -5.99 and -8.88 dBm
+     - Budget with the corner's own R_D and VDSAT: M1c 300 um (VDSAT 0.19 V at ss_hot, code 111,
+       against 0.28 V at 80 um), R_D 215 ohm with M3 at 100 um keeping g = 3.4; vcas from a replica
+       of M1c at the trimmed density that puts M1c's source in the middle of the stack
+     - rows headroom, gain_code111 and iip3_code111 at ss_hot and ff_hot_lowv; the headroom
+       bench at every corner, crossing and code
+     - headroom 102 / 86 mV at ss_hot and 91 / 67 mV at ff_hot_lowv (codes 110 / 111), at least
+       67 mV over every corner, crossing and code; gain 18.39 and 18.61 dB, IIP3 -4.40 and
+       -8.42 dBm at code 111 (schematic)
    * - P2
      - The per-network R·C bound does not guarantee start-up
      - M3's gate 60 mV off at 2.1 us
@@ -309,3 +317,103 @@ on.
      - 2006 s (33.4 minutes) on two cores, green, with the model, the logic and its flow: above
        the aim, because the model fault's six runs share one core (see the design failures); the
        run before the model and the logic took 1093 s here and 441 s on the CI system
+   * - V1
+     - Wiring resistance never extracted, and the floorplan built on long thin gate routes
+     - the same GDS extracted with resistance gave NF 4.73 dB at tt and 5.23 dB at ss_hot; C2 plates
+       to M2 gates 37 to 39 ohm, C3 to M3 gates 19.6 / 23.3 ohm, C_w to the well ring 20.5 ohm, pin
+       to M1 sources 2.9 ohm
+     - serious
+     - Core redrawn by signal path: four ABBA columns, each capacitor straight over the device it
+       drives, inputs on the top metals; ``parasitics = "rc"`` on the core in both configurations;
+       ``make wiring`` writes the budgeted paths from the netlist with resistance
+     - every row of both configurations on the netlist with resistance; ``make wiring``
+     - NF 2.87 to 3.89 dB over the six corners (worst ss_hot), nf_core the same; every path within
+       its budget and each p figure within 10 % of its n twin: pin to M1 0.295 / 0.268 ohm, C2 to
+       M2 0.898, C3 to M3 1.69, C_g to M1 1.92, C_w to the ring 1.67 / 1.68 ohm. The aims of the
+       redraw are missed: least gain 14.11 dB (ss_cold, aim 15), NF 3.89 dB (ss_hot, aim 3.6),
+       upper -3 dB 1.02 GHz (ss_cold, aim 1.1)
+   * - V2
+     - 24 ohm in series with each 100 ohm R_L
+     - lp and ln on 0.5 um Metal3 about 120 um long: 24.0 / 24.4 ohm
+     - moderate
+     - Each R_L half at its column's output plate, 24 um wide for enough terminal contacts; lp on
+       TopMetal2 and ln on TopMetal1
+     - ``make wiring``; gain rows and the model row on the netlist with resistance
+     - output node to R_L 0.444 ohm both sides, R_L to lp and ln 0.618 / 0.656 ohm (budget 1 ohm)
+   * - V3
+     - M1 in triode at a specification corner at the upper trim codes
+     - ss_hot, code 111: M1 18 mV below VDSAT; 26 and 23 mV at two crossings; the CM amplifier's
+       tail 9 mV short
+     - serious
+     - M1c 300 um and R_D 215 ohm, budgeted with the corner's own R_D and VDSAT; vcas from a
+       replica of M1c at the trimmed density; ibn 15 uA
+     - row headroom (ss_hot and ff_hot_lowv, codes 110 and 111) on the extracted core;
+       ``make headroom-codes`` at every corner, crossing and code
+     - least room 59.8 mV (ff_hot_lowv, code 111, extracted); at least 59.8 mV over every corner,
+       crossing and code (``make headroom-codes``, extracted; 61.7 mV at ff_hot_lowv_fastpas); the CM amplifier's
+       tail 34 mV above VDSAT at ss_hot, code 111 (schematic)
+   * - V4
+     - M1's current set by the off-chip choke's resistance
+     - +12.5 % with an ideal choke against the Q-10 model's 6.4 ohm, tt
+     - serious
+     - The pins' DC level is sensed through 237 kohm of rhigh each, and the vg replica's gate is
+       shifted by 1.25 times (vdd - pin)
+     - ``make chokes``: every row at tt and ss_hot with the Q-10 choke and with ideal chokes of 0
+       and 10 ohm
+     - M1's current within -2.5 to +1.6 % of its Q-10 value at every corner and crossing
+       (schematic; +13.2 % and -5.9 % at tt before)
+   * - V5
+     - Floating metal in the drawn core
+     - 20 nets that touch no device or port, coupling to ln, outn, vb3 and the gates of M2 and M3
+     - minor
+     - None needed for metal: the 20 nets are the bodies of the poly resistors, which Magic
+       extracts as nodes of their own (the first core's 20 were the same); ``tools/wiring.py``
+       tells them apart from metal against the resistor bodies in the GDS
+     - ``make wiring``
+     - 20 floating nets, all on a resistor body's lower-left corner, 0 of metal
+   * - V6
+     - The model row never reads the committed model
+     - a stale model/params file would pass; IIP3 and NF carried at code 100 only
+     - moderate
+     - The model bench runs the committed parameter file of its corner in Icarus; row model_params
+       counts parameters off this run's fit beyond stated tolerances; IIP3 per code stated with
+       the transistors' figures in the model's note; the note on the two simulators' noise
+       corrected
+     - rows model and model_params; tests/test_modelbench.py with a planted stale file
+     - gain error 0.0004 to 0.010 dB and no stale parameter at the six corners; the stale file
+       reads 0.80 dB in the test, and the old tt file read 0.18 dB with two stale parameters
+   * - M1
+     - The low-gain shunt as sized gives half the step
+     - R_sh/2 set to the output impedance: step 2.9 dB
+     - serious
+     - R_sh + 2 Ron about the differential output impedance (the plan's Modes section)
+     - gain-step row at every corner
+     - not built yet: the modes are a later issue
+   * - M2
+     - The power-down clamps fight the bias sinks
+     - 176 uA at tt, 183 uA at ff_hot 2 us after pd rises
+     - serious
+     - A series switch at the vcas sink's foot; yg, wx and the CM amplifier's x to vss
+     - power-down current row at every corner
+     - not built yet: the modes are a later issue
+   * - M3
+     - Outputs at 0 V make Mp leak past the budget
+     - 12.5 uA at ff, 1.32 V, 85 C
+     - moderate
+     - ctr and vcp to vdd in power-down
+     - power-down current row at ff_hot and the highest supply
+     - not built yet: the modes are a later issue
+   * - M4
+     - Wake-up from power-down misses 2 us
+     - M2's gates charged by 14.5 uA take 3.8 us
+     - serious
+     - A source for vb2 and vb3 on wake-up and a start-up kick on pd falling
+     - wake-up row at ss_cold and ff_hot, codes 000 and 111
+     - not built yet: the modes are a later issue
+   * - M5
+     - The switch budget cannot be met
+     - a 100 um switch has 26 ohm at ss_cold
+     - minor
+     - Ron counted in the shunt
+     - gain-step row; high-gain rows on the netlist with resistance
+     - not built yet: the modes are a later issue

@@ -5,10 +5,11 @@
 * so that 1/Q = Rs/(w*L) + w*L/Rp equals 1/10 at f1 and at f2 and Q >= 10 between them
 * (greatest, about 21, at sqrt(f1*f2) = 218 MHz). The kit has no inductor model for ngspice,
 * so the choke and the peaking coils are this model; its resistors make their thermal noise.
-.subckt coil_q10 a b l=10n
+* A non-negative rdc replaces the model by an ideal L with rdc in series (no Rp), for the choke sweep.
+.subckt coil_q10 a b l=10n rdc=-1
 .param rp_q = {10 * 6.283185307 * l * (54e6 + 882e6)}
 .param rs_q = {(6.283185307 * l) ** 2 * 54e6 * 882e6 / rp_q}
 L1 a m {l}
-R1 m b {rs_q}
-R2 a b {rp_q}
+R1 m b {rdc < 0 ? rs_q : max(rdc, 1e-6)}
+R2 a b {rdc < 0 ? rp_q : 1e12}
 .ends coil_q10

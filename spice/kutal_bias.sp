@@ -1,5 +1,5 @@
 * kutal_bias: bias generator of the KUTAL LNA
-.subckt kutal_bias vdd vss trim2 trim1 trim0 vg vw vcas vb2 vb3 ibn vcmref
+.subckt kutal_bias vdd vss inp inn trim2 trim1 trim0 vg vw vcas vb2 vb3 ibn vcmref
 * constant-gm reference
 XMN1 vn vn vss vss sg13_lv_nmos w=8u l=1u ng=8 ; 1x diode: 8 unit fingers at 2.4 uA, moderate inversion (VGS 0.36 V)
 XMN2 np vn rs vss sg13_lv_nmos w=32u l=1u ng=32 ; K = 4: I*R = 82 mV across the ladder at tt sets I_ref
@@ -26,17 +26,33 @@ XMS3 np ns vn vss sg13_lv_nmos w=4u l=0.5u ng=1 ; kick: pulls np down and vn up 
 XCS ns vdd cap_cmim w=10u l=10u ; 0.15 pF: ns follows a fast vdd ramp, so the kick acts within the 0.1 us ramp
 
 * ibn
-XMIB ibn vn vss vss sg13_lv_nmos w=7.4u l=1u ng=8 ; 20 uA into kutal_cmfb; 7.4/8 of the unit width offsets the higher VDS (0.61 V) at this output
+XMIB ibn vn vss vss sg13_lv_nmos w=5.55u l=1u ng=6 ; 15 uA into kutal_cmfb, which leaves the amplifier's tail 34 mV above VDSAT at ss_hot with code 111 (20 uA left it 9 mV short); 7.4/8 of the unit width offsets the higher VDS (0.61 V) at this output
 
 * vg: M1 replica in a two-stage loop
-XM1R xr vg vdd vw sg13_lv_pmos w=5u l=0.13u ng=1 ; M1/40, one 5 um finger like M1's, body at vw like M1's well; 42.7 uA
-XM1CR q vcas xr vw sg13_lv_pmos w=2u l=0.13u ng=1 ; M1c/40: gives XM1R the VSD that vcas gives M1
+XM1R xr vr vdd vw sg13_lv_pmos w=5u l=0.13u ng=1 ; M1/40, one 5 um finger like M1's, body at vw like M1's well; 38 uA; its gate vr sits above vg by the pin's DC drop (pin sense below)
+XM1CR q vcas xr vw sg13_lv_pmos w=7.5u l=0.13u ng=1 ; M1c/40: gives XM1R the VSD that vcas gives M1
 XMDN q q vss vss sg13_lv_nmos w=15u l=1u ng=15 ; takes the replica current; 15 unit fingers
-XMQ yg q vss vss sg13_lv_nmos w=4u l=1u ng=4 ; copies 4/15 of it (10.9 uA) against XMPY: the error current into yg
-XMPY yg np vdd vdd sg13_lv_pmos w=9u l=1u ng=4 ; reference side, 10.9 uA: sets I1 = 1.52 mA at tt with the choke drop (trimmed in simulation)
-XMSH vg yg vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ; output shunt, 9.5 uA steady; mA-capable sink when the coupled M1 gates pull vg up at power-up
+XMQ yg q vss vss sg13_lv_nmos w=4u l=1u ng=4 ; copies 4/15 of it (10.2 uA) against XMPY: the error current into yg
+XMPY yg np vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ; reference side, 10.2 uA: sets I1 = 1.53 mA at tt (trimmed in simulation)
+XMSH vg yg vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ; output shunt, 10 uA steady; mA-capable sink when the coupled M1 gates pull vg up at power-up
 XMPU vg np vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ; pull-up 9.5 uA: the shunt's standing current
 XCY yg vss cap_cmim w=30u l=30u ; 1.35 pF: dominant pole at yg
+
+* pin sense: vr = vg + 1.25 (vdd - pin)
+XRSP inp sp vss rhigh w=0.5u l=73u ; 237 kohm from each pin to sp, where the two pins' signals cancel: to each pin a shunt to AC ground that adds 1e-4 to the noise factor
+XRSN inn sp vss rhigh w=0.5u l=73u ; as XRSP
+XRSB sp vss vss rhigh w=0.5u l=46.5u ; 151 kohm: sp = 0.56 of the pins' level, low enough for the pair below to keep its drains saturated at every corner
+XCSP sp vss cap_cmim w=26u l=26u ; 1 pF: 2.4 MHz pole on the pins' common-mode signal
+XRVP vdd sv vss rhigh w=0.5u l=73u ; vdd side of the divider, unit for unit as the pin side
+XRVN vdd sv vss rhigh w=0.5u l=73u ; as XRVP
+XRVB sv vss vss rhigh w=0.5u l=46.5u ; as XRSB
+XCSV sv vss cap_cmim w=26u l=26u ; as XCSP, so supply ripple reaches both inputs alike
+XMKA ka sv ks vss sg13_lv_nmos w=16u l=2u ng=4 ; pair at 4.9 uA a side in weak inversion (gm 99 uS at tt, tracking the reference's 1/R); L = 2 um for output resistance, 32 um^2 against offset
+XMKB vr sp ks vss sg13_lv_nmos w=16u l=2u ng=4 ; as XMKA, drain on vr
+XMKT ks vn vss vss sg13_lv_nmos w=4u l=1u ng=4 ; tail 9.8 uA, four unit fingers
+XMKL ka ka vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; mirror diode at L = 1 um: its VSG puts ka within 60 mV of vr, so the pair's drains match (at L = 2 um they were 0.14 V apart and the shift read 15 mV with no drop)
+XMKM vr ka vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; mirror output into vr
+XRKS vr vg vss rppd w=0.5u l=45u ; 23 kohm: gm*0.56*R = 1.25, where 0.25 makes up for M1's well and drain, which the replica keeps referred to vdd; rppd like the reference, so the gain is corner-free
 
 * vw: vdd less a fraction of a pMOS VSG, FVF buffered
 XMPD wd wd vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ; VSG 0.51 V at tt: the flat-in-temperature part of the drop
@@ -49,12 +65,17 @@ XMWF wx wg vw vw sg13_lv_pmos w=4u l=1u ng=2 ; FVF follower: twice XMWD at twice
 XMWX wx vn vss vss sg13_lv_nmos w=2u l=1u ng=2 ; follower current 4.9 uA
 XMWH vw wx vss vss sg13_lv_nmos w=4u l=1u ng=2 ; shunt, 14.7 uA steady: sinks the wells' coupling current at power-up
 XCXW wx vss cap_cmim w=20u l=20u ; 0.6 pF: dominant pole at wx
-XMWP vw np vdd vdd sg13_lv_pmos w=28u l=1u ng=14 ; pull-up 32 uA: vcas branch 13 uA, follower 5 uA, shunt 15 uA
+XMWP vw np vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ; pull-up 19 uA: follower 5 uA, shunt 14 uA
 XCW vw vss cap_cmim w=75u l=75u ; 8.4 pF decoupling: an undecoupled vw looked inductive near 10 MHz and drove the pins' common-mode conductance negative
 
-* vcas
-XMCD vcas vcas vw vw sg13_lv_pmos w=0.65u l=0.13u ng=1 ; diode at 20 uA/um, about M1c's density: vcas 0.25 V at tt leaves M1 at least 5 mV and M1c 86 mV above VDSAT at every corner
-XRCS vcas vss vss rppd w=0.5u l=38.5u ; 19.7 kohm sink, 13 uA at tt: a resistor needs no saturation room where an nMOS sink kept 5 mV at ss_hot
+* vcas: M1c replica with its source at the middle of the CG stack
+XRTA vdd t vss rppd w=0.5u l=39u ; 20 kohm: with XRTB puts t at vdd/2 plus 10 kohm times XMTI's excess over XMCD's current
+XRTB t vss vss rppd w=0.5u l=39u ; as XRTA; rppd like R_D, so that I*R term follows the CG drain's drop over corners and codes
+XMTI t np vdd vdd sg13_lv_pmos w=37.2u l=1u ng=19 ; 44 uA at tt: XMCD's 26 uA and 18 uA for half of I1*R_D, tuned in simulation so that M1 and M1c keep equal room at ff_hot_lowv_fastpas, code 111
+XMCD cd vcas t vw sg13_lv_pmos w=5u l=0.13u ng=1 ; M1c/60 at M1c's current density, body at vw like M1c's well: vcas = t - VSG of M1c, so M1c's source sits at t
+XRCK cd vcas vss rhigh w=0.5u l=31u ; 101 kohm: XMCK's 2.4 uA holds XMCD's drain 0.24 V above its gate, so XMCD's VSD is near M1c's and DIBL does not shift its VSG
+XMCS cd q vss vss sg13_lv_nmos w=9u l=1u ng=9 ; with XMCK 10/15 of the replica current, I1/60 (26 uA at tt); on cd it stays saturated where a sink on vcas fell into triode at ss_hot
+XMCK vcas q vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 1/15 of the replica current through XRCK
 XCC vcas vss cap_cmim w=75u l=75u ; 8.4 pF decoupling, as XCW
 
 * vcmref and the replica cascode gate vc
@@ -83,9 +104,9 @@ XCX2 x2 vss cap_cmim w=20u l=20u ; 0.6 pF: dominant pole at x2
 XMU2 vb2 np vdd vdd sg13_lv_pmos w=12u l=1u ng=6 ; pull-up 14.5 uA: follower 5 uA plus shunt
 
 * vb3: M3 replica and FVF
-XMP3R vb3r np vdd vdd sg13_lv_pmos w=81.4u l=1u ng=41 ; 98 uA: replica 64.8, shunt copy 28.2, level shift 4.7 uA; sets M3 to 1.14 mA at tt (trimmed in simulation)
+XMP3R vb3r np vdd vdd sg13_lv_pmos w=81.4u l=1u ng=41 ; 98 uA: replica 64.8, shunt copy 28.2, level shift 4.7 uA; sets M3 to 1.34 mA at tt (trimmed in simulation)
 XM3RC vb3r vc d3r vss sg13_lv_nmos w=23u l=0.5u ng=4 ; cascode at XMCN's density: d3r 2 mV above vcmref
-XM3R d3r vb3r vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ; M3/17, two 2.5 um fingers like M3's
+XM3R d3r vb3r vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ; M3/20, two 2.5 um fingers like M3's
 XMD3 f3 f3 vb3r vb3r sg13_lv_pmos w=64u l=1u ng=16 ; as XMD2; f3 0.23 V at tt
 XML3 f3 vl vss vss sg13_lv_nmos w=8u l=2u ng=4 ; as XML2
 XMF3 x3 f3 vb3 vb3 sg13_lv_pmos w=64u l=1u ng=16 ; as XMF2: vb3 = vb3r + 3 mV at tt

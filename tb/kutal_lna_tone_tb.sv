@@ -17,13 +17,17 @@ module kutal_lna_tone_tb;
     real        quadrature;
     logic [2:0] trim;
 
-    kutal_lna_model `KUTAL_LNA_FITTED dut (.vin(vin), .trim(trim), .vout(vout));
+    kutal_lna_model `KUTAL_LNA_PARAMS dut (.vin(vin), .trim(trim), .vout(vout));
 
     initial begin
         trim       = 3'b100;
         vin        = 0.0;
         in_phase   = 0.0;
         quadrature = 0.0;
+
+        // Drive vin half a step off the model's own step. On the same step, which of the two
+        // processes runs first is up to the simulator, and Icarus and Verilator differ.
+        #(STEP_NS / 2.0);
 
         // whole cycles of the tone after the band edges settle
         for (int i = 0; i < SETTLE + MEASURE; i++) begin

@@ -1,27 +1,14 @@
 import math
-import sys
-from pathlib import Path
+import re
+import subprocess
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-import iip3  # noqa: E402
-import modelbench  # noqa: E402
-import modelfit  # noqa: E402
-import nf  # noqa: E402
-
-KNOWN = {"GAIN_DB": 17.5, "F_HP_HZ": 2.5e6, "F_LP_HZ": 1.9e9, "Q_LP": 0.48}
-SWEEP = np.logspace(6, 10, 161)
-
-
-def two_tone(k3, pin_dbm, f1=400e6, f2=420e6, stop=300e-9, step=10e-12):
-    """A cubic y = 5 (x - k3 x^3) driven by two tones at matched pins."""
-    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
-    t = np.arange(0, stop + step / 2, step)
-    x = amplitude * (np.sin(2 * np.pi * f1 * t) + np.sin(2 * np.pi * f2 * t))
-    return t, 5 * (x - k3 * x ** 3)
+from modelhelp import KNOWN, ROOT, SWEEP, known_runs, two_tone
+import iip3
+import modelbench
+import modelfit
 
 
 # band fit
@@ -117,15 +104,6 @@ def test_cubic_needs_a_finite_intercept():
 
 # the bench's fit, from runs of known answer
 
-def known_runs(k3=1.2, nf_db=2.5, trim_db=(-1.7, -1.3, -0.8, -0.4, 0.0, 0.4, 0.8, 1.3)):
-    inoise = math.sqrt(10 ** (nf_db / 10) * 4 * nf.K_BOLTZMANN * nf.T0 * 50)
-    g400 = complex(modelfit.response(KNOWN, [400e6])[0])
-    return {"ac": (SWEEP, modelfit.response(KNOWN, SWEEP)),
-            "noise": (np.array([400e6]), np.array([inoise])),
-            "tran": two_tone(k3, -30),
-            "codes": {k: g400 * 10 ** (d / 20) for k, d in enumerate(trim_db)}}
-
-
 def test_bench_fit_from_known_runs():
     params, figures = modelbench.fit(known_runs())
     assert params["NF_DB"] == pytest.approx(2.5, abs=1e-6)
@@ -155,27 +133,52 @@ def test_parameter_file_needs_every_parameter():
 
 # the model itself, in Icarus, against its own equations
 
+def model_gain(folder, params):
+    path = folder / "params.svh"
+    path.write_text(modelfit.svh(params, "KUTAL_LNA_TEST", "a test"))
+    return modelbench.model_gain(folder, path, "KUTAL_LNA_TEST")
+
+
 @pytest.mark.parametrize("other", [{}, {"GAIN_DB": 12.0, "F_LP_HZ": 0.6e9, "Q_LP": 0.9}])
 def test_model_gain_follows_its_equations(tmp_path, other):
     params, _ = modelbench.fit(known_runs())
     params.update(other)
     expected = 20 * math.log10(abs(modelfit.response(params, [400e6])[0]))
-    assert modelbench.model_gain(tmp_path, params, "test") == pytest.approx(expected, abs=0.02)
+    assert model_gain(tmp_path, params) == pytest.approx(expected, abs=0.02)
 
 
 def test_model_gain_steps_with_trim_parameter(tmp_path):
     params, _ = modelbench.fit(known_runs())
-    base = modelbench.model_gain(tmp_path, params, "test")
+    base = model_gain(tmp_path, params)
     params["TRIM4_DB"] = 2.0
-    assert modelbench.model_gain(tmp_path, params, "test") == pytest.approx(base + 2.0, abs=0.02)
+    assert model_gain(tmp_path, params) == pytest.approx(base + 2.0, abs=0.02)
 
 
 def test_model_defaults_are_the_typical_parameters():
-    import re
     model = (ROOT / "model" / "kutal_lna_model.sv").read_text()
-    typical = (ROOT / "model" / "params" / "kutal_lna_tt.svh").read_text()
-    values = dict(re.findall(r"\.(\w+)\(([^)]+)\)", typical))
-    assert set(values) == set(modelfit.PARAM_ORDER)
-    for key, value in values.items():
+    typical = modelfit.read_svh(ROOT / "model" / "params" / "kutal_lna_tt.svh", "KUTAL_LNA_TT")
+    for key, value in typical.items():
         found = re.search(rf"parameter real {key}\s*=\s*([^,\s]+)", model)
-        assert found and float(found.group(1)) == float(value), key
+        assert found and float(found.group(1)) == value, key
+
+
+def test_icarus_and_verilator_draw_the_same_noise(tmp_path):
+    sources = [str(ROOT / "tests" / "cases" / "model_noise_tb.sv"),
+               str(ROOT / "model" / "kutal_lna_model.sv")]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_noise_tb", "-o", "noise.vvp",
+                    *sources], cwd=tmp_path, check=True)
+    icarus = subprocess.run(["vvp", "-n", "noise.vvp"], cwd=tmp_path, check=True,
+                            capture_output=True, text=True).stdout
+    subprocess.run(["verilator", "--binary", "--timing", "-Wall", "--timescale", "1ns/1ps",
+                    "--top-module", "model_noise_tb", "-Mdir", "obj_dir", "-o", "noise_tb",
+                    *sources], cwd=tmp_path, check=True, capture_output=True)
+    verilator = subprocess.run([str(tmp_path / "obj_dir" / "noise_tb")], cwd=tmp_path, check=True,
+                               capture_output=True, text=True).stdout
+
+    def samples(text):
+        return [line.split()[1] for line in text.splitlines() if re.fullmatch(r"\d+ \S+", line)]
+
+    drawn = samples(icarus)
+    assert len(drawn) == 64
+    assert len(set(drawn)) == 64
+    assert samples(verilator) == drawn

@@ -1,9 +1,12 @@
-"""The model bench: transistor runs at one corner, the model fitted to them, and the model's 400 MHz
-gain from Icarus against the transistors'.
+"""The model bench: transistor runs at one corner, the model fitted to them, and the 400 MHz gain of
+the committed model of that corner (model/params/kutal_lna_CORNER.svh) in Icarus against the
+transistors'.
 
 Run by signoff as a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_CORNER set. Prints gain_err_db, trim_step_min_db and trim_monotonic, and exits non-zero,
-printing no figure, when a simulation or the fit fails.
+SIGNOFF_CORNER set. Prints gain_err_db, params_stale, trim_step_min_db and trim_monotonic, and
+exits non-zero, printing no figure, when a simulation or the fit fails or the corner's committed
+parameter file is missing or unreadable. This run's fit is written to the run folder first, for
+`make model-params`.
 """
 from __future__ import annotations
 
@@ -23,6 +26,7 @@ import modelfit  # noqa: E402
 import nf  # noqa: E402
 import rawfile  # noqa: E402
 
+PARAMS_DIR = ROOT / "model" / "params"
 F_GAIN = 400e6
 TONES = (400e6, 420e6)
 PIN_DBM = -30.0
@@ -92,10 +96,12 @@ def fit(runs: dict) -> tuple[dict, dict]:
     return params, figures
 
 
-def model_gain(folder: Path, params: dict, corner: str) -> float:
-    """400 MHz gain of the fitted model from a tone in Icarus."""
+def model_gain(folder: Path, params_file: Path, macro: str) -> float:
+    """400 MHz gain at code 100 of the model with the overrides of one parameter file, from a tone in
+    Icarus."""
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_params.svh").write_text(
-        modelfit.svh(params, "KUTAL_LNA_FITTED", f"the model bench at {corner}"))
+        f'`include "{Path(params_file).resolve()}"\n`define KUTAL_LNA_PARAMS `{macro}\n')
     run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "kutal_lna_tone_tb",
          "-o", "model_tone.vvp", str(ROOT / "model" / "kutal_lna_model.sv"),
          str(ROOT / "tb" / "kutal_lna_tone_tb.sv")], folder, "model_iverilog.log")
@@ -104,6 +110,44 @@ def model_gain(folder: Path, params: dict, corner: str) -> float:
     if len(found) != 1:
         raise BenchError(f"no model gain in {folder / 'model_vvp.log'}")
     return float(found[0])
+
+
+def fitted_file(folder: Path, params: dict, corner: str) -> tuple[Path, float]:
+    """This run's fit as the corner's parameter file in the run folder, and its model's 400 MHz gain.
+
+    Only a file whose model ran is left under the committed name, so `make model-params` never
+    copies a fit that Icarus could not use.
+    """
+    macro = modelfit.macro_name(corner)
+    trial = folder / "fit" / f"kutal_lna_{corner}.svh"
+    trial.parent.mkdir(parents=True, exist_ok=True)
+    trial.write_text(modelfit.svh(params, macro, f"the model bench at {corner}"))
+    gain_db = model_gain(trial.parent, trial, macro)
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    final = folder / trial.name
+    final.write_text(trial.read_text())
+    return final, gain_db
+
+
+def compare(folder: Path, committed_file: Path, corner: str, params: dict,
+            spice_gain_db: float) -> dict:
+    """The committed parameter file against the transistors' 400 MHz gain and against this run's
+    fit."""
+    macro = modelfit.macro_name(corner)
+    try:
+        committed = modelfit.read_svh(committed_file, macro)
+    except modelfit.FitError as e:
+        raise BenchError(f"no usable committed model for corner {corner}: {e}. The model row "
+                         f"judges the committed file; review this run's fit in "
+                         f"{folder / committed_file.name} and commit it (make model-params)") from None
+    model_db = model_gain(folder / "committed", committed_file, macro)
+    stale = modelfit.stale(committed, params)
+    for what, difference, tolerance in stale:
+        print(f"stale: {committed_file.name} {what} differs from this run's fit by "
+              f"{difference:.4g} dB (tolerance {tolerance:g} dB)", file=sys.stderr)
+    return {"model_gain_400_db": model_db,
+            "gain_err_db": abs(model_db - spice_gain_db),
+            "params_stale": len(stale)}
 
 
 def main() -> int:
@@ -118,20 +162,20 @@ def main() -> int:
     try:
         runs = transistors(folder, header, netlist, corner)
         params, figures = fit(runs)
-        figures["model_gain_400_db"] = model_gain(folder, params, corner)
+        fitted, figures["fit_gain_400_db"] = fitted_file(folder, params, corner)
+        figures["fit_gain_err_db"] = abs(figures["fit_gain_400_db"] - figures["spice_gain_400_db"])
+        figures.update(compare(folder, PARAMS_DIR / fitted.name, corner, params,
+                               figures["spice_gain_400_db"]))
     except (BenchError, modelfit.FitError, iip3.MeasureError, nf.MeasureError,
             rawfile.RawFileError, KeyError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
 
-    figures["gain_err_db"] = abs(figures["model_gain_400_db"] - figures["spice_gain_400_db"])
-    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
-    (folder / f"kutal_lna_{corner}.svh").write_text(
-        modelfit.svh(params, modelfit.macro_name(corner), f"the model bench at {corner}"))
     for key in ("NF_DB", "IIP3_DBM", "F_HP_HZ", "F_LP_HZ"):
         print(f"{key.lower()} = {params[key]:.6g}")
-    for key in ("spice_gain_400_db", "model_gain_400_db", "fit_band_error_db",
-                "trim_step_min_db", "trim_monotonic", "gain_err_db"):
+    for key in ("spice_gain_400_db", "fit_gain_400_db", "fit_gain_err_db", "fit_band_error_db",
+                "model_gain_400_db", "gain_err_db", "params_stale", "trim_step_min_db",
+                "trim_monotonic"):
         print(f"{key} = {figures[key]:.6g}")
     return 0
 

@@ -78,44 +78,58 @@ is tightest.
 
 ## Performance
 
-From `signoff run signoff/kutal.toml` of 2026-12-23 (the CI run, SIGNOFF PASS),
-core extracted. Trim code 100 unless stated.
+From `signoff run signoff/kutal.toml` of 2026-12-23, with the core extracted with its wiring's
+resistance and capacitance; the function rows of the same day from `signoff sim signoff/kutal.toml
+function` at the six corners, since that sign-off run lacked the compiled logic. Trim code 100
+unless stated.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | ff_hot_lowv |
 |---|---|---|---|---|---|---|---|
-| gain, least 54-882 MHz (dB) | ≥ 12 | 16.56 | 15.96 | 15.17 | 17.82 | 16.89 | 16.40 |
-| NF, greatest 54-882 MHz (dB) | ≤ 4 | 3.05 | 3.53 | 2.79 | 3.37 | 2.60 | 3.33 |
-| S11, greatest 54-882 MHz (dB) | ≤ -8 | -12.63 | -12.22 | -12.52 | -11.55 | -12.40 | -12.55 |
-| IIP3, 400 and 420 MHz tones of -30 dBm (dBm) | ≥ -12 | -1.97 | -4.35 | -4.57 | -6.99 | -1.85 | -8.05 |
-| CM loop phase margin (deg), schematic | ≥ 55 | 89.6 | 88.8 | 86.3 | 89.0 | 89.7 | 91.8 |
-| CM loop phase margin at codes 000 / 111 (deg), schematic | ≥ 55 | 86.4 / 92.4 | 86.1 / 91.2 | 81.9 / 90.0 | 86.6 / 91.3 | 85.8 / 93.1 | 89.4 / 93.8 |
-| Mp gate vcp, least of codes 000, 100, 111 (V) | ≥ 0.2 | 0.455 | 0.280 | 0.338 | 0.561 | 0.639 | 0.396 |
-| start-up error, 0.1 us ramp (%), core schematic | ≤ 2 | 0.00046 | 0.0058 | 0.307 | 9.5e-08 | 5.2e-06 | 0.0057 |
-| start-up error, 10 us ramp (%), core schematic | ≤ 2 | 2.8e-06 | 3.2e-05 | 0.00093 | 1.6e-08 | 3.7e-07 | 3.5e-05 |
-| start-up error at codes 000 and 111, worst of both ramps (%) | ≤ 2 | 0.00062 | 0.0074 | 0.356 | 7.1e-06 | 0.0025 | 0.0072 |
-| n-well current at 85 C (uA) | ≤ 1 | 0.010 | 0.008 | 0.008 | 0.013 | 0.013 | 0.007 |
-| whole circuit from power-up, 400 MHz gain, code 110 written (dB) | ≥ 12 | 18.67 | 18.10 | 17.70 | 19.59 | 18.88 | 18.56 |
-| reference current at code 110 over code 100, written by the logic | 1.10 to 1.17 | 1.136 | 1.125 | 1.134 | 1.136 | 1.145 | 1.128 |
-| model's 400 MHz gain against the transistors (dB) | ≤ 0.5 | 0.0012 | 0.0039 | 0.0025 | 0.0050 | 0.0038 | 0.0005 |
-| smallest trim step at 400 MHz (dB) | ≥ 0.2 | 0.376 | 0.317 | 0.380 | 0.376 | 0.392 | 0.362 |
+| gain, least 54-882 MHz (dB) | ≥ 12 | 15.46 | 15.05 | 14.11 | 16.71 | 15.87 | 15.24 |
+| NF, greatest 54-882 MHz (dB) | ≤ 4 | 3.33 | 3.89 | 3.19 | 3.71 | 2.87 | 3.72 |
+| S11, greatest 54-882 MHz (dB) | ≤ -8 | -12.69 | -12.75 | -13.02 | -11.38 | -12.23 | -12.77 |
+| IIP3, 400 and 420 MHz tones of -30 dBm (dBm) | ≥ -12 | -0.69 | -1.39 | -5.56 | -5.85 | -1.06 | -6.47 |
+| CM loop phase margin (deg), schematic | ≥ 55 | 85.5 | 85.0 | 81.8 | 84.9 | 85.1 | 88.0 |
+| CM loop phase margin at codes 000 / 111 (deg), schematic | ≥ 55 | 82.5 / 88.1 | 82.4 / 87.3 | 77.7 / 85.4 | 82.5 / 87.1 | 81.5 / 88.3 | 85.7 / 90.1 |
+| Mp gate vcp, least of codes 000, 100, 111 (V) | ≥ 0.2 | 0.450 | 0.274 | 0.333 | 0.557 | 0.635 | 0.391 |
+| start-up error, 0.1 us ramp (%), core schematic | ≤ 2 | 0.0084 | 0.027 | 0.51 | 0.00072 | 0.0015 | 0.12 |
+| start-up error, 10 us ramp (%), core schematic | ≤ 2 | 0.00059 | 0.0018 | 0.0057 | 1.6e-05 | 8e-05 | 0.0057 |
+| start-up error at codes 000 and 111, worst of both ramps (%) | ≤ 2 | 0.015 | 0.045 | 0.72 | 0.0019 | 0.0023 | 0.2 |
+| n-well current at 85 C (uA) | ≤ 1 | 0.010 | 0.007 | 0.007 | 0.012 | 0.012 | 0.006 |
+| whole circuit from power-up, 400 MHz gain, code 110 written (dB) | ≥ 12 | 19.20 | 18.91 | 17.69 | 21.13 | 19.43 | 19.19 |
+| reference current at code 110 over code 100, written by the logic | 1.10 to 1.17 | 1.136 | 1.125 | 1.133 | 1.136 | 1.145 | 1.128 |
+| model's 400 MHz gain against the committed model (dB) | ≤ 0.5 | 0.0006 | 0.0078 | 0.0103 | 0.0004 | 0.0017 | 0.0020 |
+| committed model parameters off this run's fit | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| smallest trim step at 400 MHz (dB) | ≥ 0.2 | 0.396 | 0.370 | 0.395 | 0.400 | 0.415 | 0.391 |
 | trim codes monotonic (1 = yes) | ≥ 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| bias-node drift over 10 us from the operating point (mV) | ≤ 1 | 9e-07 | 4e-06 | 9e-07 | 1e-06 | 5e-06 | 2e-06 |
-| upper -3 dB frequency (GHz), stretch | ≥ 1.1 | 1.34 | 1.24 | 1.18 | 1.54 | 1.47 | 1.27 |
-| NF at 400 MHz (dB), stretch, typical | ≤ 2.8 | 2.54 | | | | | |
-| supply power (mW), row at typical only | ≤ 28 | 19.6 | | | | | |
+| bias-node drift over 10 us from the operating point (mV) | ≤ 1 | 3e-06 | 4e-07 | 1e-06 | 2e-06 | 8e-07 | 2e-06 |
+| room above VDSAT, M1 and M1c, codes 110 / 111 (mV) | ≥ 50 |  | 99 / 84 |  |  |  | 84 / 60 |
+| upper -3 dB frequency (GHz), stretch | ≥ 1.1 | 1.14 | 1.04 | 1.02 | 1.28 | 1.25 | 1.06 |
+| NF at 400 MHz (dB), stretch, typical | ≤ 2.8 | 2.87 |  |  |  |  |  |
+| supply power (mW), row at typical only | ≤ 28 | 19.5 |  |  |  |  |  |
 
-The well row runs every corner at 85 C, so its cold corners repeat the hot ones. The supply power at
-the other corners (`signoff sim signoff/kutal.toml power`, core on the schematic before it was
-drawn; the extracted core adds only capacitance) is 17.2, 11.0, 31.9, 21.1 and 18.5 mW at ss_hot,
-ss_cold, ff_hot, ff_cold and ff_hot_lowv. Over the ten mismatch samples of the same run the gain is
-at least 16.04 dB, NF at most 3.15 dB and the start-up error at most 2.5e-5 % (10 us ramp). The
-logic's testbench and reset test report 0 failed checks and 0 unknown outputs, and its flow leaves
-setup slack 3.38 ns, hold slack 0.19 ns and no routing violation (see Control logic).
+The well row runs every corner at 85 C, so its cold corners repeat the hot ones. The headroom row
+runs at ss_hot and ff_hot_lowv only; the other corners are in [headroom at every code](results/headroom_codes.md).
+Over the ten mismatch samples of the same run the gain is at least 14.52 dB, NF at most 3.48 dB and
+the start-up error at most 8.1e-4 % (10 us ramp). The logic's testbench and reset test report 0
+failed checks and 0 unknown outputs, and its flow leaves setup slack 3.38 ns, hold slack 0.19 ns and
+no routing violation (see Control logic).
 
-The drawn core's own configuration, `signoff run signoff/kutal_core.toml`, ends SIGNOFF PASS in the
-same CI run: no DRC error in the kit's KLayout deck, an LVS match of 56 devices and 14 ports, and the
-noise figure with the core extracted (nf_core) at the five corners as in the nf row. The layout is
-described in [the drawn core](notes/layout.md).
+The worst NF at ss_hot and ff_hot_lowv lies at 882 MHz, where the capacitance on the CG drains
+lowers their pole (see [the drawn core](notes/layout.md)); at the other corners it lies at 54 MHz.
+
+The drawn core's own configuration, `signoff run signoff/kutal_core.toml`, ends SIGNOFF PASS on the
+same day: no DRC error in the kit's KLayout deck, an LVS match, and the noise figure with the core
+extracted (nf_core) at the five corners as in the nf row. The layout is described in [the drawn
+core](notes/layout.md).
+
+## Input choke
+
+M1's current follows the pins' DC level, which the bias generator senses through 237 kohm of rhigh
+from each pin, so the off-chip choke's DC resistance moves it little. Between the Q-10 choke of the
+bench and an ideal 200 nH choke with 0 to 10 ohm of DC resistance, M1's current stays within
+-2.5 to +1.6 % of its value with the Q-10 choke at every corner and crossing (optable bench on the
+schematic at choke_rdc -1, 0 and 10).
 
 ## Trim ends
 
@@ -202,8 +216,9 @@ corners, core extracted.
 
 ![layout of the core](img/layout.png)
 
-The drawn core (`make layout-plot`): 242 x 510 um, the input wells apart and mirrored about the
-core's axis, 26 MIM units.
+The drawn core (`make layout-plot`): 326 x 470 um. Below, four columns in ABBA order (p outer, n
+inner), each with its C2 and C3 over M2 and M3, the output plate, Mp and Rp; above, the bus channel,
+the two input wells and the C_g and C_w caps, mirrored about the axis.
 
 ## Real-number model
 
@@ -231,25 +246,26 @@ The parameters, rounded (model/params/ holds them to six digits):
 
 | parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold | ff_hot_lowv |
 |---|---|---|---|---|---|---|
-| GAIN_DB | 18.17 | 17.89 | 17.31 | 19.00 | 18.21 | 18.22 |
-| F_HP_HZ (MHz) | 1.74 | 1.44 | 1.09 | 2.93 | 2.18 | 1.48 |
-| F_LP_HZ (GHz) | 1.97 | 1.89 | 1.78 | 2.23 | 2.10 | 1.90 |
-| Q_LP | 0.50 | 0.48 | 0.48 | 0.51 | 0.51 | 0.49 |
-| NF_DB | 2.54 | 3.00 | 2.41 | 2.66 | 2.11 | 2.83 |
-| IIP3_DBM | -1.98 | -4.34 | -4.53 | -7.00 | -1.84 | -8.05 |
-| TRIM0_DB | -1.59 | -1.35 | -1.61 | -1.58 | -1.69 | -1.50 |
-| TRIM1_DB | -1.21 | -1.02 | -1.23 | -1.20 | -1.29 | -1.13 |
-| TRIM2_DB | -0.82 | -0.68 | -0.83 | -0.81 | -0.88 | -0.76 |
-| TRIM3_DB | -0.41 | -0.34 | -0.42 | -0.41 | -0.45 | -0.38 |
+| GAIN_DB | 17.78 | 17.85 | 17.05 | 18.50 | 17.75 | 17.91 |
+| F_HP_HZ (MHz) | 1.73 | 1.45 | 1.09 | 2.90 | 2.16 | 1.47 |
+| F_LP_HZ (GHz) | 1.64 | 1.53 | 1.49 | 1.85 | 1.78 | 1.55 |
+| Q_LP | 0.49 | 0.48 | 0.48 | 0.50 | 0.50 | 0.48 |
+| NF_DB | 2.87 | 3.31 | 2.69 | 3.04 | 2.41 | 3.18 |
+| IIP3_DBM | -0.70 | -1.36 | -5.53 | -5.85 | -1.07 | -6.45 |
+| TRIM0_DB | -1.69 | -1.55 | -1.68 | -1.71 | -1.79 | -1.65 |
+| TRIM1_DB | -1.29 | -1.18 | -1.29 | -1.31 | -1.38 | -1.26 |
+| TRIM2_DB | -0.88 | -0.80 | -0.88 | -0.89 | -0.94 | -0.86 |
+| TRIM3_DB | -0.45 | -0.40 | -0.45 | -0.45 | -0.48 | -0.43 |
 | TRIM4_DB | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| TRIM5_DB | 0.44 | 0.34 | 0.45 | 0.43 | 0.47 | 0.39 |
-| TRIM6_DB | 0.89 | 0.68 | 0.91 | 0.86 | 0.97 | 0.78 |
-| TRIM7_DB | 1.35 | 0.99 | 1.40 | 1.30 | 1.49 | 1.16 |
+| TRIM5_DB | 0.47 | 0.42 | 0.47 | 0.48 | 0.51 | 0.46 |
+| TRIM6_DB | 0.97 | 0.86 | 0.97 | 0.97 | 1.05 | 0.93 |
+| TRIM7_DB | 1.49 | 1.31 | 1.50 | 1.49 | 1.63 | 1.42 |
 
-At 400 MHz the model's gain is within 0.005 dB of the transistors' at every corner, and its
-fitted form within 0.009 dB of them from 54 to 882 MHz (model row and `fit_band_error_db` of the
-CI run). Out of the band it is within 0.07 dB from 1 MHz to 3 GHz at tt and reads 2 to 5 dB low
-at 10 GHz.
+At 400 MHz the committed model's gain is within 0.011 dB of the transistors' at every corner, and
+its fitted form within 0.019 dB of them from 54 to 882 MHz (model row of the sign-off run, and
+`fit_band_error_db` of `make model-params`, both core extracted with resistance). Out of the band
+it was within 0.07 dB from 1 MHz to 3 GHz at tt on the first drawn core; that comparison was not
+rerun on the redrawn core.
 
 ## Control logic
 

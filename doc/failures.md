@@ -266,3 +266,80 @@ Seen in `make iip3-level` after the row's bench went to 350 ns: ff_cold at -35 a
 figure, beside tt at -40 dBm, because small tones leave the product close to the floor of an
 unsettled window. Fix: the run length is a deck parameter (tstop); the sweeps run 500 ns with the
 window from 400 ns as before, and only tt at -40 dBm stays a listed miss.
+
+## NF 4.73 dB at tt once the first drawn core's wiring resistance was extracted
+Seen when the same GDS was extracted with resistance (design review of the drawn design, V1 and V2):
+NF 4.73 dB at tt and 5.23 dB at ss_hot against 3.05 and 3.53 dB with capacitance only. Cause: the
+sign-off extracted capacitance only, and the floorplan put every capacitor in one block above the
+devices, so the C2 plates reached M2's gates over 1.2 um Metal5 risers about 400 um long (37 to 39
+ohm), M3's gates over 20 to 23 ohm and each R_L over 24 ohm of 0.5 um Metal3. Fix: the core redrawn
+by signal path, each capacitor over the device it drives, within the architecture's wiring
+budgets; `parasitics = "rc"` in both configurations; `make wiring` writes the budgeted paths.
+
+## A resistor terminal's one row of cuts cost ohms on budgeted paths
+Seen in the first wiring table of the redrawn core: R_L to lp or ln 0.9 to 1.1 ohm against 1 ohm.
+Cause: Magic extracts 17 ohm a contact and 9 ohm a Via1 to Via4 cut, and a via stack on a rppd's
+0.2 um terminal holds one row; an 8 um wide R_L has about 2 ohm in its terminal contacts alone.
+Fix: each budgeted terminal is carried out to a pad of its own, and R_L is drawn 24 um wide and
+8.4 um long (same 100 ohm) in two 12 um halves. A first try stacked Via1 over the terminal itself
+and broke V1.a and V1.b, since the generator's own cuts in the subcell do not line up with the top
+cell's: the pads stand 0.3 um off the terminal, joined on Metal1 and Metal2.
+
+## The vss band's drop moved the bias of the far columns
+Seen on the redrawn core: removing the vss wiring's resistance raised the least gain by 0.6 dB and
+took 0.22 dB off NF at tt. Cause: the vss pin sat at one end of a 6 um Metal4 band that carries
+every M2 and M3 source current, so the far columns' sources rose by several mV against vb2 and vb3,
+which kutal_bias refers to the pin, and M2's sources met their band through single cuts. Fix: the
+pin at the band's centre, the centroid of the source currents, the band 12 um of Metal4 over 5 um
+of Metal3, wider source fingers with three columns of Via3; NF at tt 3.41 to 3.28 dB.
+
+## The output links put 13 ohm in series with the mixer
+Seen in a noise breakdown at 882 MHz, ss_hot, with `.options noisedetail`: the outp wiring made 1.4 %
+of the excess noise factor. Cause: the outputs' pins sat at the core's edges on 2 um Metal5 links
+about 250 um long, and the mixer's current crosses them. Fix: 3.9 um links with the pins on the
+axis, halfway between each side's two columns; NF at ss_hot 4.01 to 3.93 dB.
+
+## The redrawn core's first cut read 4.17 dB at ss_hot
+Seen in its first noise run with resistance. Cause: the capacitance on the CG drains and M3's gates
+lowers the CG drain's pole, so M3's path falls behind M2's at 882 MHz and every output noise source
+grows against the signal (M2's share of the excess noise factor went from 0.36 to 0.48 at ss_hot).
+The gate links ran 0.8 um of Metal3 under the vss band, and the plates' descent spread over it.
+Fix: links of 0.25 um, plates descending only over their own segment, the band cut away under
+the C3 plates, shorter dp and dn buses, and the vss and output fixes above.
+
+## Two shorts and an open found by LVS on the redrawn core
+Seen in its first LVS runs. Causes: a ptap-ring tie's Metal3 pad touched the g3p link (C3p's plate
+on vss); the link spans stopped short of their stacks, so each gate net fell into two; and a
+Via-stack on the 0.6 um ntap ring of Mp had no room for a TopVia1, so Mp's well floated. Fix: the
+ring ties moved to the ring's sides below the links, the spans carried past the stacks, and the
+ring's vdd stacks given 1.4 um.
+
+## The cascode stack had no room at a crossing
+Seen in the headroom bench: with M1c at 80 um and R_D at 250 ohm, M1 and M1c together were 18 mV
+short of their two VDSATs at ff_hot_lowv_fastpas with code 111. Cause: M1c's VDSAT (0.31 V) and
+I1·R_D at fast passives. Fix: M1c 300 um, R_D 215 ohm, M3 100 um to keep g = 3.4.
+
+## The pin-shift pair ran in triode
+Seen in the first pin-referred vg: with the divider ratio at 0.75 the pair's drains had 0.09 to
+0.14 V, giving a -15 to +11 mV shift offset with no choke drop. Fix: ratio 0.56 and the pair at
+L = 2 um; the pMOS mirror at L = 1 um, since at 2 um its diode drain sat 0.14 V from vr and the shift
+read -15 mV with no drop.
+
+## The vcas replica sink fell into triode
+Seen at ss_hot and ss_cold: the sink on vcas lost saturation, so the M1c replica ran off-density.
+Fix: the main sink on the replica's drain, with 2.4 uA through 101 kohm holding that drain 0.24 V
+above vcas; the injection device XMTI (19 fingers) tuned so that M1 and M1c keep equal room at
+ff_hot_lowv_fastpas, code 111 (a first 17 fingers left M1c 35 mV).
+
+## The headroom probes vanished on the extracted core
+Seen in the headroom bench's first run on an extracted core: probes under Xlna
+(xlna.xloop.xcore.xcg.gp) gave "no such vector", because signoff maps inner nets only for a core
+instance at the deck's top level. Fix: the deck instances the core and its support itself.
+
+## The model row could not see a stale model
+Cause: the bench compared a fresh fit with the transistors of the same run, so the committed
+model/params file was never simulated, and only the 400 MHz gain was compared. Fix: the bench runs
+the committed file of its corner in Icarus for gain_err_db, refuses a missing or unreadable file,
+and counts parameters that differ from the fresh fit beyond stated tolerances (params_stale, a row
+of its own). Before the refit on the redrawn core, the old tt file passed at 400 MHz (0.18 dB on
+the schematic) with its band 0.73 dB and IIP3 1.21 dB off.

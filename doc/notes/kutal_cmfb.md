@@ -12,7 +12,7 @@ The input pair is pMOS because both inputs sit near 0.3 V.
 | vdd, vss | supply | |
 | ctr | in | output centre tap, gate load only |
 | vcmref | in | common-mode reference from kutal_bias, gate load only |
-| ibn | bias | 20 uA at tt and code 100, sunk by kutal_bias, following the bias over corners and trim code |
+| ibn | bias | 15 uA at tt and code 100, sunk by kutal_bias, following the bias over corners and trim code |
 | vcp | out | gate of Mp+ and Mp- in kutal_sum |
 
 ## Sign
@@ -27,9 +27,9 @@ the planted fault tests/faults/cm_swap.patch makes this swap.
 ## Bias and current
 
 MPB carries ibn. MT mirrors half of it into the tail and M7 four times it into the second stage, so
-the amplifier draws 110 uA at tt and code 100 (91 uA at code 000 and 131 uA at code 111). Over all
-corners, crossings and codes it draws 51 to 203 uA, least at ss_cold with code 000 and most at
-ff_hot with code 111.
+the amplifier draws about 83 uA at tt and code 100, scaling with the bias over corners and codes.
+ibn is 15 uA at tt: at 20 uA the tail was 9 mV short of its VDSAT at ss_hot with code 111, and at
+15 uA it keeps 34 mV there.
 
 M6 runs at 3/4 of the mirror's current density and at L = 1 um against the mirror's 2 um. This holds
 x within 26 mV of na, so the systematic offset stays under 1.4 mV at every corner. M6 stays
@@ -40,37 +40,37 @@ voltage.
 
 The gates of the two Mp devices, 1920 um wide each, are the second stage's load. Cc (4.0 pF) in series with Rz
 (2.6 kohm) from vcp to x splits the poles. The dominant pole is at x, and the loop's unity gain is
-about gm1·H/(2π·Cc), where H is the plant gain. The second pole is set by gm6 (0.92 to 2.0 mS over
-corners) against the capacitance at vcp. Rz is 2.4 to 5.3 times 1/gm6, so the Miller zero lies in
-the left half plane at 1/(2π·Cc·(Rz - 1/gm6)), about 21 MHz at tt, and adds phase near the unity
+about gm1·H/(2π·Cc), where H is the plant gain. The second pole is set by gm6 (0.76 to 1.7 mS over
+corners) against the capacitance at vcp. Rz is 2.0 to 4.4 times 1/gm6, so the Miller zero lies in
+the left half plane at 1/(2π·Cc·(Rz - 1/gm6)), about 25 MHz at tt, and adds phase near the unity
 gain. Note that phase margins above 90 deg in the table below come from this zero.
 
 ## Results
 
 The table gives loop gain at low frequency, unity-gain frequency, phase margin and vcp for codes
-000 / 100 / 111. It is simulated on the schematic, with the core's estimated wire loads, by
+000 / 100 / 111. It is simulated on the schematic by
 
     signoff sim sweeps/sweeps.toml cmloop --samples 0 --at code=0,4,7 --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,ss_cold_fastpas,ff_hot_lowv,ff_hot_lowv_fastpas,ff_cold_lowv,ss_cold_highv,sf_hot_lowv,fs_hot_lowv,tt_lowv,tt_highv
 
 | corner | loop gain (dB) | unity gain (MHz) | phase margin (deg) | vcp (V) |
 |---|---|---|---|---|
-| tt | 66.0 / 65.0 / 64.0 | 6.7 / 7.2 / 7.5 | 85.9 / 89.2 / 92.1 | 0.574 / 0.517 / 0.456 |
-| ss_hot | 62.9 / 62.0 / 61.0 | 4.6 / 4.9 / 5.1 | 85.8 / 88.7 / 91.1 | 0.399 / 0.340 / 0.278 |
-| ss_cold | 70.1 / 69.0 / 67.9 | 6.5 / 7.0 / 7.5 | 80.8 / 85.3 / 89.2 | 0.420 / 0.382 / 0.342 |
-| ff_hot | 63.3 / 62.5 / 61.6 | 7.2 / 7.7 / 8.1 | 86.5 / 89.1 / 91.4 | 0.718 / 0.640 / 0.556 |
-| ff_cold | 70.0 / 68.8 / 67.7 | 10.9 / 11.6 / 12.3 | 84.9 / 88.9 / 92.4 | 0.749 / 0.697 / 0.641 |
-| ss_cold_fastpas | 69.9 / 68.7 / 67.6 | 8.8 / 9.4 / 10.0 | 74.0 / 78.5 / 82.5 | 0.403 / 0.363 / 0.320 |
-| ff_hot_lowv | 61.8 / 61.0 / 60.1 | 4.7 / 4.9 / 5.2 | 89.2 / 91.7 / 93.8 | 0.525 / 0.461 / 0.393 |
-| ff_hot_lowv_fastpas | 61.9 / 61.0 / 60.0 | 6.4 / 6.8 / 7.1 | 84.1 / 86.6 / 88.8 | 0.496 / 0.428 / 0.355 |
-| ff_cold_lowv | 68.7 / 67.5 / 66.4 | 9.3 / 10.0 / 10.5 | 80.3 / 84.4 / 87.9 | 0.520 / 0.475 / 0.428 |
-| ss_cold_highv | 71.6 / 70.4 / 69.2 | 8.0 / 8.6 / 9.2 | 86.5 / 91.1 / 95.1 | 0.647 / 0.602 / 0.553 |
-| sf_hot_lowv | 63.1 / 62.2 / 61.3 | 5.7 / 6.0 / 6.3 | 84.4 / 87.3 / 89.8 | 0.491 / 0.429 / 0.364 |
-| fs_hot_lowv | 61.5 / 60.5 / 59.3 | 5.0 / 5.3 / 5.5 | 86.1 / 88.6 / 90.7 | 0.398 / 0.331 / 0.261 |
-| tt_lowv | 65.3 / 64.2 / 63.2 | 6.2 / 6.6 / 6.9 | 84.1 / 87.3 / 90.1 | 0.463 / 0.410 / 0.355 |
-| tt_highv | 66.8 / 65.7 / 64.7 | 7.2 / 7.7 / 8.1 | 87.6 / 91.0 / 93.9 | 0.687 / 0.626 / 0.561 |
+| tt | 66.1 / 65.0 / 63.9 | 5.4 / 5.7 / 6.0 | 82.3 / 85.4 / 88.0 | 0.566 / 0.507 / 0.445 |
+| ss_hot | 62.8 / 61.8 / 60.8 | 3.7 / 3.9 / 4.1 | 82.4 / 85.0 / 87.3 | 0.391 / 0.331 / 0.268 |
+| ss_cold | 70.3 / 69.1 / 67.9 | 5.2 / 5.5 / 5.9 | 77.2 / 81.4 / 85.1 | 0.412 / 0.373 / 0.331 |
+| ff_hot | 63.3 / 62.4 / 61.5 | 5.8 / 6.2 / 6.5 | 82.6 / 85.0 / 87.2 | 0.710 / 0.631 / 0.547 |
+| ff_cold | 70.4 / 69.1 / 67.9 | 8.6 / 9.1 / 9.6 | 81.2 / 84.9 / 88.1 | 0.742 / 0.688 / 0.630 |
+| ff_hot_lowv | 61.8 / 60.9 / 59.9 | 3.7 / 4.0 / 4.2 | 85.7 / 88.0 / 89.9 | 0.518 / 0.453 / 0.384 |
+| ss_cold_fastpas | 70.0 / 68.8 / 67.6 | 6.9 / 7.5 / 7.9 | 71.2 / 75.3 / 78.9 | 0.395 / 0.353 / 0.308 |
+| ff_hot_lowv_fastpas | 61.8 / 60.9 / 59.9 | 5.2 / 5.5 / 5.8 | 80.3 / 82.7 / 84.8 | 0.489 / 0.419 / 0.346 |
+| ff_cold_lowv | 69.0 / 67.7 / 66.5 | 7.4 / 7.9 / 8.3 | 77.1 / 80.7 / 83.9 | 0.514 / 0.467 / 0.417 |
+| ss_cold_highv | 71.8 / 70.5 / 69.2 | 6.2 / 6.7 / 7.1 | 82.4 / 86.7 / 90.5 | 0.638 / 0.591 / 0.540 |
+| sf_hot_lowv | 62.9 / 62.0 / 61.0 | 4.5 / 4.8 / 5.0 | 81.1 / 83.7 / 86.0 | 0.479 / 0.414 / 0.347 |
+| fs_hot_lowv | 61.7 / 60.7 / 59.6 | 4.2 / 4.4 / 4.6 | 82.4 / 84.8 / 86.9 | 0.405 / 0.340 / 0.272 |
+| tt_lowv | 65.3 / 64.2 / 63.1 | 5.0 / 5.3 / 5.5 | 80.7 / 83.6 / 86.2 | 0.455 / 0.401 / 0.344 |
+| tt_highv | 66.8 / 65.7 / 64.6 | 5.7 / 6.1 / 6.4 | 83.9 / 86.9 / 89.6 | 0.678 / 0.616 / 0.549 |
 
-The least phase margin is 74.0 deg, at ss_cold with fast passives and code 000. vcp is lowest at
-fs_hot_lowv and at ss_hot, both with code 111. The output common mode (ctr) lies within -0.51 to
+The least phase margin is 71.2 deg, at ss_cold with fast passives and code 000. vcp is lowest at
+ss_hot and fs_hot_lowv, both with code 111 (0.268 and 0.272 V). The output common mode (ctr) lies within -0.51 to
 +1.32 mV of vcmref at every entry of the table, from the optable bench run with the same corners and
 codes. Over ten fixed-seed mismatch samples at tt and code 100, run by signoff on a copy of the cmloop deck
 that also prints vcmref, the error has a standard deviation of 2.1 mV (worst sample +5.5 mV), and the

@@ -17,19 +17,37 @@ Miller factor near 2 instead of R_D/Rs, and the coupling capacitors stay a few t
 well loads. M1 and M1c of one side share an n-well (wp, wn) of their own, biased from vw through
 rhigh with a forward body bias of 0.26 to 0.31 V, so the well current stays in nanoamperes.
 
-At tt, code 100, M1 runs at 1.52 mA with gm1 = 16.0 mS and gmb1 = 3.2 mS, and k_g = 0.95, k_w =
-0.96 at 400 MHz, so Gm = 37.4 mS against the 40 mS of a perfect match (`make optable`). S11 over
-the band is set by the pin capacitance and the choke more than by Gm.
+At tt, code 100, M1 runs at 1.53 mA with gm1 = 16.9 mS and gmb1 = 3.2 mS, and k_g = 0.96, k_w =
+0.93 at 400 MHz, so Gm = 39.4 mS against the 40 mS of a perfect match (schematic, `make optable`).
+S11 over the band is set by the pin capacitance and the choke more than by Gm.
 
-The CG drain carries M1's current and the signal. The stack from the pin (about vdd less 10 mV of
-choke drop) to the drain must hold M1 and M1c in saturation at the hot low-supply corners with
-code 111 (20 % more current) and the two -30 dBm tones of the IIP3 row, which put 0.4 mA peak into
-each source:
+The CG drain carries M1's current and the signal. The room from the pin (vdd less about 10 mV of
+choke drop) to the drain is vpin - I1·R_D, and it must hold both M1 and M1c above VDSAT at the hot
+low-supply corners with code 111, where I1 is 20 % higher. It is budgeted with the corner's own R_D
+and VDSAT, not typical figures. M1c is 300 um, 1.5 times M1, so its VDSAT at ss_hot with code 111 is
+0.19 V where the first 80 um cascode had 0.28 V. R_D is 215 ohm (237 ohm at ss_hot). At the
+tightest case, ff_hot_lowv_fastpas with code 111 (I1 = 2.41 mA), the room exceeds the two VDSATs by
+0.14 V, and vcas from kutal_bias splits it equally between the two devices.
 
-    R_D (1.2 I1 + 0.4 mA) <= 1.067 V - 2 VDSAT
+| condition, no signal | least VSD - VDSAT of M1 and M1c |
+|---|---|
+| ss_hot, codes 110 / 111 | 102 / 86 mV (M1) |
+| ff_hot_lowv, codes 110 / 111 | 91 / 67 mV (M1c) |
+| every corner and crossing, every code | 67 mV (ff_hot_lowv, code 111) |
+| the same, core extracted with resistance | 59.8 mV (ff_hot_lowv, code 111) |
 
-R_D = 250 ohm meets it with I1 up to 1.9 mA. A lower R_D would cost noise, because R_D's noise
-reaches the output uncancelled with a share of 4 (Rs/R_D) (g/(g+h))^2 of the source's.
+The figures are from the headroom bench on the schematic (`signoff sim sweeps/sweeps.toml headroom
+--at code=0,1,2,3,4,5,6,7` at the six corners and the eight crossings). The bench sets bench copies
+of one M1 finger and one M1c finger to the core's node voltages and reads their VDSAT, since the
+extracted core keeps net names only. The headroom row holds the figure to 50 mV at ss_hot and
+ff_hot_lowv with codes 110 and 111. The last table line is from `make headroom-codes` on the core
+extracted with resistance ([headroom at every code](../results/headroom_codes.md)).
+
+A lower R_D costs noise, because R_D's noise reaches the output uncancelled with a share of 4
+(Rs/R_D) (g/(g+h))^2 of the source's. M3 is widened with it to keep g = gm3·R_D at 3.4, and NF at tt
+went from 3.01 to 3.07 dB on the schematic. The two -30 dBm tones of the IIP3 row put about 0.4 mA
+peak into each source, so the drain swings about 86 mV on each peak; the iip3 rows at code 111 hold
+with -8.4 dBm at ff_hot_lowv.
 
 ## Summing stage and noise cancellation
 
@@ -37,8 +55,8 @@ M3 amplifies the CG drain and M2 the pin, and both sum into the output. M1's cha
 pin and the CG drain in opposite sign, so it cancels when h = g, with h = gm2 Rs and g = gm3 R_D.
 The gain from the pin to the output is (gm2 + gm3 R_D/Rs) R_out. Every noise current at the output
 (M2, M3, R_D through M3, Mp with its degeneration, R_L and the mixer) is divided by (h + g)^2, so the
-design raises both. It takes h = 1.7 (M2 480 um at 5.2 mA, gm2 = 67 mS) and g = 3.4 (M3 85 um at
-1.14 mA, gm3 = 13.5 mS), which leaves M1's noise partly cancelled.
+design raises both. It takes h = 1.7 (M2 480 um at 5.2 mA, gm2 = 67 mS) and g = 3.4 (M3 100 um at
+1.34 mA, gm3 = 15.9 mS), which leaves M1's noise partly cancelled.
 
 M2 and M3 are AC-coupled and biased through rhigh from vb2 and vb3, the replicas in kutal_bias. A
 resistor behind a coupling capacitor adds noise as 1/(R C^2) and settles as R C, so the noise at 54
@@ -54,10 +72,10 @@ near that of a resistor.
 
 ## Capacitors
 
-Every coupling capacitor is written as cap_cmim units of 52 x 52 um (4.06 pF), each within the
-5625 um^2 of rule MIM.g, as the layout draws them: C_g and C_w three units each, C2 six and C3 one,
-so 26 units and 70,300 um^2 in the core against a budget of 0.1 mm^2. The top plate is the first
-terminal.
+Every coupling capacitor is written as the cap_cmim units that the layout draws, each within the
+5625 um^2 of rule MIM.g: C_g and C_w three units of 52 x 52 um (4.06 pF each), C2 six, and C3 two
+tall units of 9 x 149.6 um (2.03 pF each), one beside each column's C2 over its half of M3. That is
+70,282 um^2 of MIM in the core against a budget of 0.1 mm^2. The top plate is the first terminal.
 
 ## Protection diodes
 
