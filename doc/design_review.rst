@@ -55,7 +55,7 @@ on.
      - The figure takes the worst of the reference, every M1, M2, M3 and Mp current and the supply
      - startup and startup_mismatch rows, both ramps
      - worst 0.307 % (ss_cold, 0.1 us ramp); over 10 samples at the 10 us ramp at most
-       2.5e-5 %
+       8.1e-4 %
    * - R5
      - Well-current row can't be judged as written
      - the current into the well is negative, and nA values trip the unit-prefix guard
@@ -94,11 +94,13 @@ on.
        recorded; model and logic with their own issue
      - rows cm_loop_pm_trim, cm_gate, startup_trim, gain_code111, iip3_code111; ``make
        trim-ends``
-     - met: phase margin at least 81.9 deg, vcp at least 0.280 V, start-up at most 0.36 %; at
-       the trim ends (``make trim-ends``, core extracted) gain at least 13.52 dB and NF at most
-       3.83 dB (ss_hot code 000); the model's trim input comes from all eight codes at each
-       corner (model bench), and the function bench's trim pins are driven by kutal_ctrl
-       through d_cosim and sg13g2_buf_1 cells (see P4)
+     - rows met: phase margin at least 77.7 deg, vcp at least 0.274 V, start-up at most 0.72 %;
+       at the trim ends (``make trim-ends``, core extracted with resistance) gain at least
+       12.39 dB, and NF at code 000 over the 4 dB limit at ss_hot (4.32 dB) and ff_hot
+       (4.03 dB), which the datasheet's Trim ends section states with the codes that miss; the
+       model's trim input comes from all eight codes at each corner (model bench), and the
+       function bench's trim pins are driven by kutal_ctrl through d_cosim and sg13g2_buf_1
+       cells (see P4)
    * - R10
      - CM loop through M2's gate RC can't be compensated
      - the RC pole at 80-220 kHz needs about 20 nF of compensation
@@ -146,9 +148,9 @@ on.
        re-compensated for the larger gate load
      - rows cm_gate (vcp at least 0.2 V at codes 000, 100, 111), cm_loop_pm_trim, startup_trim;
        ``make crossings``
-     - vcp at least 0.280 V at the corners and 0.284 V at the crossings (fs_hot_lowv code 111);
-       phase margin at least 81.9 deg over corners and codes, and 75.6 deg over the crossings
-       (``make crossings``, core extracted)
+     - vcp at least 0.274 V at the corners (ss_hot) and 0.284 V at the crossings (fs_hot_lowv
+       code 111); phase margin at least 77.7 deg over corners and codes (ss_cold code 000), and
+       75.6 deg over the crossings (``make crossings``, core extracted)
    * - D2
      - IIP3 misses at ff, 1.08 V, 85 C with slow passives
      - -12.47 dBm; M1 and M1c below VDSAT there
@@ -156,8 +158,8 @@ on.
      - R_D 370 to 250 ohm by the stack rule, g kept by a wider M3; the crossing is the corner
        ff_hot_lowv of signoff/kutal.toml
      - iip3 row at ff_hot_lowv; iip3_code111
-     - -8.05 dBm at ff_hot_lowv and -8.88 dBm there at code 111; -8.00 dBm at the crossing
-       ff_hot_lowv_fastpas with code 111
+     - -6.47 dBm at ff_hot_lowv, and at least -7.2 dBm at code 111 at ss_hot and ff_hot_lowv;
+       -8.00 dBm at the crossing ff_hot_lowv_fastpas with code 111
    * - D3
      - The start-up figure leaves out M2 and M3
      - M3 2.44 % off at ramp + 2 us at ss_cold, kicked late through C3
@@ -208,7 +210,9 @@ on.
        the bias budget holds
      - ``make mismatch30``
      - gain 15.92-17.30 dB (sigma 0.32 dB), NF 2.94-3.18 dB, S11 -12.82 to -12.39 dB, output
-       common mode 0.302-0.322 V over 30 samples, core extracted
+       common mode 0.302-0.322 V over 30 samples on the first drawn core, extracted with
+       capacitance only, not rerun on the redrawn core; the sign-off run's 10 samples give gain
+       at least 14.52 dB and NF at most 3.48 dB
    * - D9
      - The pins' common-mode input conductance is negative at 8-16 MHz at the ff corners
      - -0.75 mS; vg and vw inductive

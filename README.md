@@ -59,7 +59,7 @@ in the [datasheet](doc/datasheet.md), and the core's wiring in the [wiring table
 | smallest trim step at 400 MHz; codes monotonic | ≥ 0.2 dB; 1 | 0.40 dB; 1 | 0.37 dB (ss_hot); 1 at every corner |
 | control-logic testbench failures; unknowns after reset | 0; 0 | 0; 0 | |
 | flow: setup slack, hold slack (slow and fast, 5 % derate); routing violations | ≥ 0 ns; ≥ 0 ns; 0 | 3.38 ns; 0.19 ns; 0 | |
-| stretch: upper -3 dB frequency | ≥ 1.1 GHz | 1.14 GHz | 1.02 GHz (ss_cold), missed |
+| stretch: upper -3 dB frequency, 3 dB under the 400 MHz gain | ≥ 1.1 GHz | 1.14 GHz | 1.02 GHz (ss_cold), missed |
 | stretch: NF at 400 MHz, typical | ≤ 2.8 dB | 2.87 dB, missed | |
 
 The redrawn core's wiring costs 0.15 to 0.35 dB of NF and 1.1 to 1.8 dB of least gain against the

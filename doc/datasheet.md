@@ -20,7 +20,7 @@ table and curve names the run that made it.
 | pin | block | kind | description |
 |---|---|---|---|
 | inp, inn | kutal_lna | RF input | 50 ohm differential; DC at vdd through off-chip 200 nH chokes; the source is AC-coupled |
-| outp, outn | kutal_lna | RF output | to the passive mixer, DC-coupled; common mode held at vcmref, 0.28 to 0.34 V over corners and codes |
+| outp, outn | kutal_lna | RF output | to the passive mixer, DC-coupled; common mode held at vcmref, 0.27 to 0.33 V at code 100 over corners and crossings. It moves down by up to 30 mV at code 000 and up by as much at code 111 |
 | trim2, trim1, trim0 | kutal_lna | logic input | bias trim code, driven by kutal_ctrl's trim[2:0] |
 | vdd, vss | both | supply | 1.08 to 1.32 V |
 | sclk | kutal_ctrl | logic input | serial clock, SPI mode 0, 50 MHz at most |
@@ -61,7 +61,8 @@ port](notes/kutal_ctrl.md).
 
 The reference current is from [trim steps](results/trim_steps.md) (`make trim-steps`, bias on the
 schematic, tt) and the gain from the model bench at tt (`make model-params`, core extracted). Every
-specification row holds at the reset code 100 without trimming.
+specification row holds at the reset code 100 without trimming. Codes below 100 miss the NF limit at
+the hot corners (see Trim ends).
 
 ## Operating conditions
 
@@ -104,7 +105,7 @@ unless stated.
 | trim codes monotonic (1 = yes) | ≥ 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | bias-node drift over 10 us from the operating point (mV) | ≤ 1 | 3e-06 | 4e-07 | 1e-06 | 2e-06 | 8e-07 | 2e-06 |
 | room above VDSAT, M1 and M1c, codes 110 / 111 (mV) | ≥ 50 |  | 99 / 84 |  |  |  | 84 / 60 |
-| upper -3 dB frequency (GHz), stretch | ≥ 1.1 | 1.14 | 1.04 | 1.02 | 1.28 | 1.25 | 1.06 |
+| upper -3 dB frequency, 3 dB under the 400 MHz gain (GHz), stretch | ≥ 1.1 | 1.14 | 1.04 | 1.02 | 1.28 | 1.25 | 1.06 |
 | NF at 400 MHz (dB), stretch, typical | ≤ 2.8 | 2.87 |  |  |  |  |  |
 | supply power (mW), row at typical only | ≤ 28 | 19.5 |  |  |  |  |  |
 
@@ -133,12 +134,18 @@ schematic at choke_rdc -1, 0 and 10).
 
 ## Trim ends
 
-At the trim ends (codes 000 and 111) the common-mode loop keeps at least 81.9 deg of phase margin
-and vcp at least 0.28 V, start-up stays within 0.36 %, and at ss_hot and ff_hot_lowv with code 111
-the gain is at least 17.01 dB and IIP3 at least -8.88 dBm (the CI run above). Over the five
-corners the gain at the trim ends is at least 13.52 dB (ss_cold, code 000), S11 at most -10.59 dB
-(ff_hot, code 111) and NF at most 3.83 dB (ss_hot, code 000) ([trim ends](results/trim_ends.md),
-`make trim-ends`, core extracted).
+At the trim ends (codes 000 and 111) the common-mode loop keeps at least 77.7 deg of phase margin
+(ss_cold, code 000) and vcp at least 0.274 V (ss_hot), start-up stays within 0.72 % (ss_cold,
+code 111), and at ss_hot and ff_hot_lowv with code 111 the gain is at least 16.4 dB and IIP3 at
+least -7.2 dBm (the sign-off run above). Over the five corners ([trim ends](results/trim_ends.md),
+`make trim-ends`, core extracted with resistance) the gain at the trim ends is at least 12.39 dB
+(ss_cold, code 000) and S11 at most -10.18 dB (ff_hot, code 111). NF at code 000 is 4.32 dB at
+ss_hot (at 882 MHz) and 4.03 dB at ff_hot (at 54 MHz), over the 4 dB limit, because the lower
+codes scale every bias current down, which lowers both the matching transconductance and the
+cancelling gain.
+
+Every specification row holds at code 100. Below it NF rises, and it misses the 4 dB limit at
+ss_hot with codes 000 to 010, at ff_hot_lowv with codes 000 and 001, and at ff_hot with code 000.
 
 ## Crossings
 
@@ -175,17 +182,8 @@ iip3-band`, core extracted, 500 ns transients).
 
 ## Mismatch
 
-Over the 10 fixed-seed samples of the CI run at tt the gain is at least 16.04 dB, NF at most
-3.15 dB and the start-up error at most 2.5e-5 % (10 us ramp). Over 30 samples at tt
-([mismatch](results/mismatch30.md), `make mismatch30`, core extracted):
-
-| figure | least | greatest | sigma |
-|---|---|---|---|
-| gain, least 54-882 MHz (dB) | 15.92 | 17.30 | 0.32 |
-| NF, greatest 54-882 MHz (dB) | 2.94 | 3.18 | 0.058 |
-| S11, greatest 54-882 MHz (dB) | -12.82 | -12.39 | 0.096 |
-| output common mode (V) | 0.302 | 0.322 | 0.0039 |
-| CM loop phase margin (deg) | 87.8 | 90.9 | 0.68 |
+Over the 10 fixed-seed samples of the sign-off run at tt the gain is at least 14.52 dB, NF at most
+3.48 dB and the start-up error at most 8.1e-4 % (10 us ramp).
 
 The spread of the gain follows the currents of M2 and M3, whose replicas' threshold mismatch
 dominates (about 7 % and 8 % sigma of the currents, from runs of the bias block on the schematic).
