@@ -148,9 +148,11 @@ on.
        re-compensated for the larger gate load
      - rows cm_gate (vcp at least 0.2 V at codes 000, 100, 111), cm_loop_pm_trim, startup_trim;
        ``make crossings``
-     - vcp at least 0.274 V at the corners (ss_hot) and 0.284 V at the crossings (fs_hot_lowv
-       code 111); phase margin at least 77.7 deg over corners and codes (ss_cold code 000), and
-       75.6 deg over the crossings (``make crossings``, core extracted)
+     - vcp at least 0.274 V at the corners (ss_hot code 111) and 0.279 V at the crossings
+       (fs_hot_lowv code 111); phase margin at least 77.7 deg over corners and codes (ss_cold
+       code 000) and 71.9 deg over the crossings (ss_cold_fastpas code 000); cmloop bench at the
+       six corners and eight crossings, core extracted with resistance, run outside CI on
+       2026-12-24
    * - D2
      - IIP3 misses at ff, 1.08 V, 85 C with slow passives
      - -12.47 dBm; M1 and M1c below VDSAT there

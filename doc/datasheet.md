@@ -30,6 +30,11 @@ table and curve names the run that made it.
 | sdo | kutal_ctrl | logic output | the previous frame, changing on sclk falling |
 | trim[2:0] | kutal_ctrl | logic output | to trim2..trim0 of kutal_lna |
 
+The output common mode is from the cmloop bench at the six corners and the eight crossings with
+codes 000, 100 and 111 (`signoff sim sweeps/sweeps.toml cmloop --samples 0` at those corners, core
+extracted with resistance, run outside CI on 2026-12-24): 0.275 V (ff_cold_lowv) to 0.332 V
+(ss_cold_highv) at code 100, 19 to 30 mV lower at code 000 and 18 to 30 mV higher at code 111.
+
 ## Register
 
 The trim register has one 8-bit frame, sent MSB first while csb is low.
@@ -146,6 +151,10 @@ cancelling gain.
 
 Every specification row holds at code 100. Below it NF rises, and it misses the 4 dB limit at
 ss_hot with codes 000 to 010, at ff_hot_lowv with codes 000 and 001, and at ff_hot with code 000.
+The noise bench at codes 000 to 011 (`signoff sim sweeps/sweeps.toml noise --corner
+ss_hot,ff_hot_lowv,ff_hot --samples 0 --at code=0,1,2,3`, core extracted with resistance, run
+outside CI on 2026-12-24) gives 4.32, 4.21, 4.10 and 3.99 dB at ss_hot, 4.17, 4.06, 3.95 and
+3.83 dB at ff_hot_lowv, and 4.03, 3.95, 3.87 and 3.79 dB at ff_hot.
 
 ## Crossings
 
