@@ -39,15 +39,16 @@ on.
      - serious
      - pMOS cascode M1c; Gm = gm1(1+k_g) + gmb1(1+k_w); pin capacitance budget 3 pF
      - s11 row at ff_cold and ss_hot; k_g and k_w from the coupling bench (``make optable``)
-     - S11 -12.40 dB at ff_cold, -12.22 dB at ss_hot, worst -11.55 dB at ff_hot; k_g 0.95 and
-       k_w 0.96 at 400 MHz, tt (schematic)
+     - S11 -12.23 dB at ff_cold, -12.75 dB at ss_hot, worst -11.38 dB at ff_hot; k_g 0.96 and
+       k_w 0.93 at 400 MHz, tt (coupling bench, schematic)
    * - R3
      - Wrong headroom bound on the CG drain
      - I1 R_D held to 0.35 V cost 0.3 dB of NF through R_D
      - moderate
      - Bound replaced by the stack rule of P1
      - iip3 row at every corner; operating point (``make optable``)
-     - IIP3 -8.05 dBm at worst (ff_hot_lowv), -1.97 dBm at tt; CG drain 0.38 V at tt
+     - IIP3 -6.47 dBm at worst (ff_hot_lowv), -0.69 dBm at tt; CG drain 0.32 V at tt (operating
+       point, schematic)
    * - R4
      - Start-up figure blind to the input stage
      - an 8 mV error on vg moves each I1 by 10 % while the total supply moves 1.7 %
@@ -221,15 +222,16 @@ on.
      - moderate
      - 8.4 pF decoupling on vw and on vcas in kutal_bias
      - ``make ycm``, 1 MHz to 10 GHz, corners and crossings
-     - least Re(Ycm) 1.19 mS (ss_cold_fastpas), core extracted; 0.98 mS at ff_hot on the
-       schematic before the core was drawn
+     - least Re(Ycm) 1.19 mS (ss_cold_fastpas), core extracted with resistance; 0.98 mS at ff_hot
+       on the schematic before the core was drawn
    * - D10
      - A bias node swings to -3.2 V on the fast ramp
      - s1 between two series pull-ups
      - moderate
      - One 0.15/20 um pull-up
      - ``make bias-nodes``
-     - every bias node within -11 mV and 1.052 V
+     - every bias node within -11 mV and 1.276 V (the replica gate vr at ff_cold, 1.32 V
+       supply), core extracted with resistance
    * - D11
      - Reasons that don't match the operating point
      - C2's loss, g, the gate R·C at ss_cold, the corner of the lowest vcp
@@ -237,7 +239,8 @@ on.
      - Every reason rewritten from runs
      - ``make optable`` (operating point and coupling)
      - C2 loses 8.5 % at 400 MHz; g = 3.4 at tt; tau_g 0.24 us at ss_cold; vcp lowest at
-       fs_hot_lowv code 111
+       ss_hot code 111 over corners and crossings (0.274 V; cmloop bench, run outside CI on
+       2026-12-24)
    * - D12
      - vmax warnings of the resistor model at ss_cold
      - "greater than vmax" for R_D and R_w during the .op

@@ -55,19 +55,19 @@ port](notes/kutal_ctrl.md).
 
 | code | reference current / code 100 | 400 MHz gain / code 100 (dB) |
 |---|---|---|
-| 000 | 0.803 | -1.59 |
-| 001 | 0.845 | -1.21 |
-| 010 | 0.892 | -0.82 |
-| 011 | 0.943 | -0.41 |
+| 000 | 0.803 | -1.69 |
+| 001 | 0.845 | -1.29 |
+| 010 | 0.892 | -0.88 |
+| 011 | 0.943 | -0.45 |
 | 100 | 1 | 0 |
-| 101 | 1.064 | +0.44 |
-| 110 | 1.136 | +0.89 |
-| 111 | 1.217 | +1.35 |
+| 101 | 1.064 | +0.47 |
+| 110 | 1.136 | +0.97 |
+| 111 | 1.217 | +1.49 |
 
 The reference current is from [trim steps](results/trim_steps.md) (`make trim-steps`, bias on the
-schematic, tt) and the gain from the model bench at tt (`make model-params`, core extracted). Every
-specification row holds at the reset code 100 without trimming. Codes below 100 miss the NF limit at
-the hot corners (see Trim ends).
+schematic, tt) and the gain from the model bench at tt as written into the committed parameters
+(`make model-params`, core extracted with resistance). Every specification row holds at the reset
+code 100 without trimming. Codes below 100 miss the NF limit at the hot corners (see Trim ends).
 
 ## Operating conditions
 
@@ -206,8 +206,9 @@ Each curve is drawn by `make plots` (tools/plots.py) from the run named below it
 ![noise figure at five corners](img/nf.png)
 
 Gain, S11 and NF: `signoff sim signoff/kutal.toml ac noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold
---samples 0`, core extracted. NF is greatest at the lower band edge, and at 400 MHz it is 2.1 to
-3.0 dB over the corners.
+--samples 0`, core extracted with resistance. NF is greatest at the lower band edge at tt, ff_hot
+and ff_cold and at the upper edge at ss_hot and ss_cold; at 400 MHz it is 2.41 dB (ff_cold) to
+3.31 dB (ss_hot).
 
 ![bias start-up](img/startup.png)
 
@@ -219,7 +220,7 @@ settle, last at ss_cold.
 ![model against transistors](img/model.png)
 
 The real-number model against the transistors: the model bench of `make model-params` at the six
-corners, core extracted.
+corners, core extracted with resistance.
 
 ![layout of the core](img/layout.png)
 
@@ -289,13 +290,14 @@ of the function bench at tt, core extracted, outside CI).
 ## Operating point and bias
 
 The core's currents, transconductances and bias voltages at the corners are in [operating
-point](results/operating_point.md) (`make optable`, schematic). At tt, code 100, M1 carries 1.52 mA,
-M2 5.25 mA and M3 1.14 mA a side, and the supply draws 16.4 mA. The common-mode input admittance of
+point](results/operating_point.md) (`make optable`, schematic). At tt, code 100, M1 carries 1.53 mA,
+M2 5.25 mA and M3 1.34 mA a side, and the supply draws 16.8 mA. The common-mode input admittance of
 the pins with the chokes removed has a real part of at least 1.19 mS from 1 MHz to 10 GHz at every
-corner and crossing ([Ycm](results/ycm.md), `make ycm`, core extracted), so the board needs no
+corner and crossing ([Ycm](results/ycm.md), `make ycm`, core extracted with resistance), so the board needs no
 common-mode termination for stability. Through both supply ramps every internal node of the bias
-generator stays between -11 mV and 1.052 V ([bias nodes](results/bias_nodes.md), `make
-bias-nodes`).
+generator stays between -11 mV and 1.276 V, the highest being the M1 replica's gate vr at ff_cold
+with its 1.32 V supply ([bias nodes](results/bias_nodes.md), `make bias-nodes`, core extracted
+with resistance).
 
 The gate nets of M1, M2 and M3 each carry a minimum p+ diode in an n-well at vdd against the
 plasma charge of their MIM plates (antenna rule Ant.b). The kit's antenna deck, which signoff does

@@ -6,17 +6,17 @@ Made by `signoff sim sweeps/sweeps.toml ycm --corner tt,ss_hot,ss_cold,ff_hot,ff
 
 | case | ycm_re_min_mhz | ycm_re_min_ms |
 |---|---|---|
-| ff_cold | 10.47 | 1.587 |
-| ff_cold_lowv | 7.943 | 1.394 |
-| ff_hot | 8.318 | 1.255 |
-| ff_hot_lowv | 5.623 | 2.057 |
-| ff_hot_lowv_fastpas | 7.413 | 1.864 |
-| fs_hot_lowv | 6.166 | 2.272 |
-| sf_hot_lowv | 6.166 | 1.976 |
-| ss_cold | 5.37 | 1.529 |
-| ss_cold_fastpas | 7.244 | 1.192 |
-| ss_cold_highv | 8.511 | 1.648 |
-| ss_hot | 5.129 | 2.163 |
-| tt | 6.761 | 1.569 |
-| tt_highv | 7.244 | 1.578 |
-| tt_lowv | 6.31 | 1.663 |
+| ff_cold | 15.49 | 1.345 |
+| ff_cold_lowv | 12.88 | 1.291 |
+| ff_hot | 13.18 | 1.251 |
+| ff_hot_lowv | 9.333 | 1.351 |
+| ff_hot_lowv_fastpas | 11.22 | 1.309 |
+| fs_hot_lowv | 9.333 | 1.358 |
+| sf_hot_lowv | 9.55 | 1.298 |
+| ss_cold | 8.913 | 1.271 |
+| ss_cold_fastpas | 10.96 | 1.187 |
+| ss_cold_highv | 10.96 | 1.334 |
+| ss_hot | 7.943 | 1.312 |
+| tt | 10.96 | 1.288 |
+| tt_highv | 12.02 | 1.294 |
+| tt_lowv | 10 | 1.284 |
