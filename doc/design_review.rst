@@ -29,9 +29,10 @@ on.
      - Centre-tapped rppd load carrying no DC, Mp sources with a common-mode loop, vcmref about
        0.3 V
      - cmloop prints vcm_out and quad_vov_v at every corner; gain, nf and iip3 rows at ss_cold
-     - output common mode 0.278-0.331 V over the six corners; least quad overdrive 0.212 V at
-       ss_cold and 0.181 V at ss_cold_fastpas code 111 (``make crossings``); at ss_cold gain
-       15.17 dB, NF 2.79 dB, IIP3 -4.57 dBm
+     - output common mode 0.278-0.331 V over the six corners; least quad overdrive 0.210 V at
+       ss_cold and 0.177 V at ss_cold_fastpas code 111 (cmloop bench at the corners and
+       crossings, core extracted with resistance, run outside CI on 2026-12-24); at ss_cold gain
+       14.11 dB, NF 3.19 dB, IIP3 -5.56 dBm
    * - R2
      - Miller multiplication of C_gd1 and C_db1
      - without a cascode, caps large enough for the coupling load each pin with 4-7 pF and S11 at
@@ -162,7 +163,8 @@ on.
        ff_hot_lowv of signoff/kutal.toml
      - iip3 row at ff_hot_lowv; iip3_code111
      - -6.47 dBm at ff_hot_lowv, and at least -7.2 dBm at code 111 at ss_hot and ff_hot_lowv;
-       -8.00 dBm at the crossing ff_hot_lowv_fastpas with code 111
+       -6.27 dBm at the crossing ff_hot_lowv_fastpas with code 111 (``make crossings``, core
+       extracted with resistance)
    * - D3
      - The start-up figure leaves out M2 and M3
      - M3 2.44 % off at ramp + 2 us at ss_cold, kicked late through C3
@@ -202,8 +204,8 @@ on.
      - moderate
      - C2 24.4 pF with R2 6.6 kohm (tau2 0.28 us at ss_cold); h raised to 1.7
      - nf row; ``make crossings``
-     - 3.53 dB at worst over the corners (nf_core 3.53 dB at ss_hot) and 3.56 dB at the crossing
-       ff_hot_lowv_fastpas
+     - 3.89 dB at worst over the corners (nf_core 3.89 dB at ss_hot, at 882 MHz) and 3.88 dB at
+       the crossing ff_hot_lowv_fastpas (``make crossings``, core extracted with resistance)
    * - D8
      - M2's current spreads over mismatch
      - one of 30 samples at 4.2 mA against 5.15 mA

@@ -158,20 +158,30 @@ outside CI on 2026-12-24) gives 4.32, 4.21, 4.10 and 3.99 dB at ss_hot, 4.17, 4.
 
 ## Crossings
 
-Every bench also ran at the crossings of the ranges: ss, 1.08 V, -40 C with fast passives; ff,
-1.08 V, 85 C with fast passives; ff, 1.08 V, -40 C; ss, 1.32 V, -40 C; sf and fs at 1.08 V, 85 C;
-tt at 1.08 and 1.32 V ([crossings](results/crossings.md), `make crossings`, core extracted).
+Every bench but the model's also ran at the crossings of the ranges: ss, 1.08 V, -40 C with fast
+passives; ff, 1.08 V, 85 C with fast passives; ff, 1.08 V, -40 C; ss, 1.32 V, -40 C; sf and fs at
+1.08 V, 85 C; tt at 1.08 and 1.32 V ([crossings](results/crossings.md), `make crossings`, core
+extracted with resistance, run outside CI on 2026-12-24). The model bench judges the committed
+parameter file of its corner, and the crossings have none.
 
-Every row is met there, and the stretch row NF at 400 MHz, defined at tt, exceeds 2.8 dB at three
-of them (2.94 dB at fs_hot_lowv). The least figures are gain 15.51 dB (ss_cold_fastpas), S11
--12.14 dB (ff_hot_lowv_fastpas), IIP3 -7.28 dBm and -8.00 dBm at code 111 (both
-ff_hot_lowv_fastpas), phase margin 75.6 deg (ss_cold_fastpas, code 000), vcp 0.284 V (fs_hot_lowv,
-code 111) and whole-circuit gain 17.47 dB (ss_cold_fastpas). NF is at most 3.56 dB
-(ff_hot_lowv_fastpas) and start-up at most 0.35 % (ss_cold_highv, code 111). The model's 400 MHz
-gain is within 0.012 dB of the transistors, the smallest trim step is 0.28 dB (fs_hot_lowv) with the
-codes monotonic, and the reference current written through the logic stands at 1.126 to 1.144 of
-code 100. The supply power lies between 13.9 mW (ss_cold_fastpas) and 23.4 mW
-(ff_hot_lowv_fastpas).
+Every row that gave a figure is met there. The least figures are gain 14.59 dB (ss_cold_fastpas),
+S11 -12.04 dB (ff_hot_lowv_fastpas), IIP3 -5.66 dBm and -6.27 dBm at code 111 (both
+ff_hot_lowv_fastpas), phase margin 75.8 deg (ss_cold_fastpas) and 71.9 deg at code 000
+(ss_cold_fastpas), vcp 0.279 V (fs_hot_lowv, code 111), room above VDSAT 62 mV
+(ff_hot_lowv_fastpas, code 111) and whole-circuit gain 17.79 dB (ss_cold_fastpas). NF is at most
+3.88 dB (ff_hot_lowv_fastpas), start-up at most 0.96 % (ss_cold_highv, code 111, 0.1 us ramp)
+and the n-well current at most 0.013 uA. The reference current written through the logic stands at
+1.126 to 1.144 of code 100, and the supply power lies between 13.9 mW (ss_cold_fastpas) and
+23.1 mW (ff_hot_lowv_fastpas).
+
+The IIP3 bench gives no figure at ss_cold_highv with code 111: its 380 MHz product stands 8.5 times
+above the spectral floor of the window from 250 to 350 ns, against the ten times the IIP3 script
+asks. The same case from a 500 ns transient, window from 400 ns, gives +1.73 dBm (`signoff sim
+sweeps/sweeps.toml iip3_level --corner ss_cold_highv --samples 0 --at code=7 --at pin_dbm=-30
+--at tstop=5e-7`, run outside CI on 2026-12-24); the specification binds the code-111 IIP3 row at
+ss_hot and ff_hot_lowv only. Of the stretch rows, the upper -3 dB frequency is 1.02 GHz at
+ss_cold_highv, and NF at 400 MHz, defined at tt, exceeds 2.8 dB at four crossings (3.27 dB at
+fs_hot_lowv).
 
 ## Linearity
 
