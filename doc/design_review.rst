@@ -56,7 +56,7 @@ on.
      - serious
      - The figure takes the worst of the reference, every M1, M2, M3 and Mp current and the supply
      - startup and startup_mismatch rows, both ramps
-     - worst 0.307 % (ss_cold, 0.1 us ramp); over 10 samples at the 10 us ramp at most
+     - worst 0.51 % (ss_cold, 0.1 us ramp); over 10 samples at the 10 us ramp at most
        8.1e-4 %
    * - R5
      - Well-current row can't be judged as written
@@ -64,7 +64,7 @@ on.
      - moderate
      - Magnitude in uA, the greater of the two wells, in the bench's as_printed
      - well_current row at 85 C, every corner
-     - 0.007-0.013 uA
+     - 0.006-0.012 uA
    * - R6
      - Bias R·C can't both keep noise out and settle in 2 us
      - 300 kohm × 3 pF leaves 25 % of the step at ramp + 2 us
@@ -72,8 +72,9 @@ on.
      - Large C and small R, R·C within the chained budget of P2, no timed switches, 2 nF bench DC
        block
      - startup row at the 10 us ramp on ss_cold; nf row at 54 MHz
-     - startup 0.0009 % at ss_cold with the 10 us ramp; the NF maximum sits at 54 MHz at every
-       corner, 3.53 dB at worst
+     - startup 0.0057 % at ss_cold with the 10 us ramp; the NF maximum sits at 54 MHz at tt,
+       ff_hot and ff_cold and at 882 MHz at ss_hot, ss_cold and ff_hot_lowv, 3.89 dB at worst
+       (ss_hot)
    * - R7
      - Swapped CM amplifier inputs can pass the phase-margin row
      - T becomes -T, so a 65 deg loop reads 245 deg
@@ -87,7 +88,7 @@ on.
      - moderate
      - Sweep to 10 GHz, f3db_hi_ghz in may_fail, used by no other line
      - ac bench at ff_cold
-     - gain 16.89 dB, S11 -12.40 dB and f3db 1.47 GHz at ff_cold
+     - gain 15.87 dB, S11 -12.23 dB and f3db 1.25 GHz at ff_cold
    * - R9
      - Trim and logic never simulated
      - the model's trim input comes from no run and start-up at codes 000 and 111 is never run
@@ -109,14 +110,14 @@ on.
      - serious
      - Resolved by R1: the loop drives Mp only
      - cm_loop_pm at ff_hot and ss_cold; startup row
-     - 89.0 deg at ff_hot, 86.3 deg at ss_cold
+     - 84.9 deg at ff_hot, 81.8 deg at ss_cold
    * - R11
      - NF budgeted only at 400 MHz typical
      - at 882 MHz, ss_hot, NF 3.7-3.9 dB before extraction
      - serious
      - Second budget point at 882 MHz, ss_hot
      - nf row at ss_hot; NF curves in the datasheet
-     - 3.53 dB at ss_hot (its maximum, at 54 MHz)
+     - 3.89 dB at ss_hot (its maximum, at 882 MHz)
    * - S1
      - A start-up row that passes a bias that never starts
      - a dead reference reads 0 % error
@@ -172,7 +173,7 @@ on.
      - M2 and M3 in the figure (the deck builds its core from the schematics); vb2 and vb3 given
        a negative output resistance of 0.4-0.6 of their gate resistor pair; R3 20 kohm
      - startup and startup_trim rows at ss_cold, both ramps
-     - 0.307 % at ss_cold code 100 and 0.356 % at code 111 (0.1 us ramp), 3.69 % before the
+     - 0.51 % at ss_cold code 100 and 0.72 % at code 111 (0.1 us ramp), 3.69 % before the
        bias was mended
    * - D4
      - The coupling capacitors can't be drawn
@@ -196,7 +197,7 @@ on.
      - moderate
      - S11 from the pins' impedance, v(inp,inn) over the differential pin current
      - ac bench
-     - worst -11.55 dB (ff_hot)
+     - worst -11.38 dB (ff_hot)
    * - D7
      - NF is thin at the low band edge
      - 3.84 dB at ff, 1.08 V, 85 C with fast passives; M2's gate resistor adds 0.21 to F at
@@ -285,17 +286,17 @@ on.
        of M1c at the trimmed density that puts M1c's source in the middle of the stack
      - rows headroom, gain_code111 and iip3_code111 at ss_hot and ff_hot_lowv; the headroom
        bench at every corner, crossing and code
-     - headroom 102 / 86 mV at ss_hot and 91 / 67 mV at ff_hot_lowv (codes 110 / 111), at least
-       67 mV over every corner, crossing and code; gain 18.39 and 18.61 dB, IIP3 -4.40 and
-       -8.42 dBm at code 111 (schematic)
+     - headroom 99 / 84 mV at ss_hot and 84 / 60 mV at ff_hot_lowv (codes 110 / 111), at least
+       59.8 mV over every corner, crossing and code (``make headroom-codes``); at code 111 gain
+       at least 16.4 dB and IIP3 at least -7.2 dBm (core extracted with resistance)
    * - P2
      - The per-network R·C bound does not guarantee start-up
      - M3's gate 60 mV off at 2.1 us
      - serious
      - Chained budget at ss_cold; NF at 54 MHz through capacitance
      - startup row with M2 and M3 at ss_cold, both ramps; coupling bench
-     - 0.307 % and 0.0009 %; tau_g 0.24, tau_w 0.25, tau_2 0.28, tau_3 0.21 us at ss_cold
-       (schematic)
+     - 0.51 % and 0.0057 % (core schematic); tau_g 0.24, tau_w 0.25, tau_2 0.28, tau_3 0.14 us
+       at ss_cold (coupling bench, schematic)
    * - P3
      - Device probes do not survive extraction
      - renumbered devices void the start-up and well rows
@@ -303,7 +304,7 @@ on.
      - Benches probe nets; the start-up deck builds its core from the schematics; the well deck
        reads the well resistor's voltage and a copy of it
      - startup, well and op_converged rows in the whole run with the core extracted
-     - all three give their figures (well current at most 0.013 uA); the well deck agreed with the
+     - all three give their figures (well current at most 0.012 uA); the well deck agreed with the
        old device probe to four digits at tt and ff_hot on the schematic; op_converged first read
        the gates of M2 and M3, lost them on the extracted core and now probes the core's own nets
    * - P4
@@ -315,7 +316,7 @@ on.
      - rows trim_step (at least 0.2 dB), trim_monotonic and function_trim (1.10 to 1.17); the
        planted fault tests/faults/trim_reversed.patch on ctrl_bench; a reversed copy of the logic
        in the function bench, run once at tt
-     - smallest step 0.317 dB (ss_hot), the eight codes monotonic at every corner; ratio 1.125 to
+     - smallest step 0.370 dB (ss_hot), the eight codes monotonic at every corner; ratio 1.125 to
        1.145 over the corners against 1.136 expected; the reversed bit order fails 52 checks of
        the logic's bench, and on transistors writes 011 and reads 0.943 (one function-bench run at
        tt outside CI, core extracted)
@@ -327,7 +328,8 @@ on.
      - the timed run
      - 2006 s (33.4 minutes) on two cores, green, with the model, the logic and its flow: above
        the aim, because the model fault's six runs share one core (see the design failures); the
-       run before the model and the logic took 1093 s here and 441 s on the CI system
+       run before the model and the logic took 1093 s here and 441 s on the CI system; a
+       clean-clone run of the redrawn core on eight cores took 2420 s on 2026-12-24, green
    * - V1
      - Wiring resistance never extracted, and the floorplan built on long thin gate routes
      - the same GDS extracted with resistance gave NF 4.73 dB at tt and 5.23 dB at ss_hot; C2 plates

@@ -121,8 +121,9 @@ the start-up error at most 8.1e-4 % (10 us ramp). The logic's testbench and rese
 failed checks and 0 unknown outputs, and its flow leaves setup slack 3.38 ns, hold slack 0.19 ns and
 no routing violation (see Control logic).
 
-The worst NF at ss_hot and ff_hot_lowv lies at 882 MHz, where the capacitance on the CG drains
-lowers their pole (see [the drawn core](notes/layout.md)); at the other corners it lies at 54 MHz.
+The worst NF at ss_hot, ss_cold and ff_hot_lowv lies at 882 MHz, where the capacitance on the CG
+drains lowers their pole (see [the drawn core](notes/layout.md)); at tt, ff_hot and ff_cold it lies
+at 54 MHz (noise bench of the sign-off run).
 
 The drawn core's own configuration, `signoff run signoff/kutal_core.toml`, ends SIGNOFF PASS on the
 same day: no DRC error in the kit's KLayout deck, an LVS match, and the noise figure with the core
