@@ -62,7 +62,7 @@ M2 and M3 are AC-coupled and biased through rhigh from vb2 and vb3, the replicas
 resistor behind a coupling capacitor adds noise as 1/(R C^2) and settles as R C, so the noise at 54
 MHz is won with capacitance (C2 = 24.4 pF). The networks settle in sequence on a fast supply ramp,
 and their time constants at ss_cold stay within the start-up chain: tau_g = 0.24 us, tau_w = 0.25
-us, tau_2 = 0.28 us and tau_3 = 0.21 us (`make optable`, coupling bench).
+us, tau_2 = 0.28 us and tau_3 = 0.14 us (`make optable`, coupling bench, schematic).
 
 The outputs carry no DC into the load. The rppd-degenerated pMOS sources Mp supply M2 and M3, and the
 common-mode loop drives their gate vcp to hold the centre tap at vcmref. Mp is 1920 um wide with 28
