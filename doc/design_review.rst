@@ -274,9 +274,9 @@ on.
      - minor
      - The row's -30 dBm definition stands; the dependence is recorded
      - ``make iip3-level``
-     - at tt +1.72 / -1.98 / -7.80 dBm from -35 / -30 / -20 dBm tones (core extracted, 500 ns); the run
-       at -40 dBm gives no figure, its product only five times above the window's floor (a listed
-       miss of the recorded run)
+     - at tt +2.35 / -0.70 / -7.03 dBm from -40 / -30 / -20 dBm tones (core extracted with
+       resistance, 500 ns); at ff_cold and ss_cold the runs at -40 dBm give no figure, a product
+       only 3.2 and 8.7 times above the window's floor (listed misses of the recorded run)
    * - P1
      - The CG drain has no room for the IIP3 signal or code 111
      - the stack keeps 0.14-0.23 V on each peak against 2 × 0.2 V

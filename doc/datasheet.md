@@ -187,12 +187,13 @@ fs_hot_lowv).
 ## Linearity
 
 IIP3 depends on the tone level, because the third-order terms of the input stage and of M3 partly
-cancel at small signals. At tt it is +1.72, -1.98 and -7.80 dBm from tones of -35, -30 and
--20 dBm, and at -20 dBm it lies between -7.94 and -7.66 dBm at every corner ([IIP3 against tone
-level](results/iip3_level.md), `make iip3-level`, core extracted, 500 ns transients). The run at
-tt with -40 dBm tones gives no figure: its 380 MHz product stands only five times above the
-spectral floor of the 100 ns window, against the ten times the IIP3 script asks. The row is defined
-at -30 dBm.
+cancel at small signals. At tt it is +2.35, +1.33, -0.70, -4.77 and -7.03 dBm from tones of -40,
+-35, -30, -25 and -20 dBm, and at -20 dBm it lies between -7.38 dBm (ff_cold) and -6.68 dBm
+(ss_hot) at every corner ([IIP3 against tone level](results/iip3_level.md), `make iip3-level`,
+core extracted with resistance, 500 ns transients, run outside CI on 2026-12-24). With -40 dBm
+tones the runs at ff_cold and ss_cold give no figure: a third-order product stands only 3.2 and
+8.7 times above the spectral floor of the 100 ns window, against the ten times the IIP3 script
+asks. The row is defined at -30 dBm.
 
 ![IIP3 against tone level](img/iip3_level.png)
 

@@ -6,28 +6,28 @@ Made by `signoff sim sweeps/sweeps.toml iip3_level --corner tt,ss_hot,ss_cold,ff
 
 | case | iip3_dbm | iip3_hi_dbm | iip3_lo_dbm |
 |---|---|---|---|
-| ff_cold_pin_dbm_-20.0_tstop_5e-07 | -7.865 | -7.728 | -7.865 |
-| ff_cold_pin_dbm_-25.0_tstop_5e-07 | -6.739 | -6.438 | -6.739 |
-| ff_cold_pin_dbm_-30.0_tstop_5e-07 | -1.839 | -0.2665 | -1.839 |
-| ff_cold_pin_dbm_-35.0_tstop_5e-07 | 0.4905 | 4.666 | 0.4905 |
-| ff_cold_pin_dbm_-40.0_tstop_5e-07 | 0.4845 | 2.021 | 0.4845 |
-| ff_hot_pin_dbm_-20.0_tstop_5e-07 | -7.758 | -7.684 | -7.758 |
-| ff_hot_pin_dbm_-25.0_tstop_5e-07 | -7.994 | -7.902 | -7.994 |
-| ff_hot_pin_dbm_-30.0_tstop_5e-07 | -6.998 | -6.883 | -6.998 |
-| ff_hot_pin_dbm_-35.0_tstop_5e-07 | -6.399 | -6.267 | -6.399 |
-| ff_hot_pin_dbm_-40.0_tstop_5e-07 | -6.16 | -6.038 | -6.16 |
-| ss_cold_pin_dbm_-20.0_tstop_5e-07 | -7.935 | -7.922 | -7.935 |
-| ss_cold_pin_dbm_-25.0_tstop_5e-07 | -3.351 | -3.351 | -2.867 |
-| ss_cold_pin_dbm_-30.0_tstop_5e-07 | -4.586 | -3.526 | -4.586 |
-| ss_cold_pin_dbm_-35.0_tstop_5e-07 | -5.682 | -4.854 | -5.682 |
-| ss_cold_pin_dbm_-40.0_tstop_5e-07 | -5.978 | -5.185 | -5.978 |
-| ss_hot_pin_dbm_-20.0_tstop_5e-07 | -7.659 | -7.6 | -7.659 |
-| ss_hot_pin_dbm_-25.0_tstop_5e-07 | -6.47 | -6.47 | -6.44 |
-| ss_hot_pin_dbm_-30.0_tstop_5e-07 | -4.347 | -4.347 | -4.235 |
-| ss_hot_pin_dbm_-35.0_tstop_5e-07 | -3.41 | -3.41 | -3.21 |
-| ss_hot_pin_dbm_-40.0_tstop_5e-07 | -3.187 | -3.187 | -2.832 |
-| tt_pin_dbm_-20.0_tstop_5e-07 | -7.801 | -7.704 | -7.801 |
-| tt_pin_dbm_-25.0_tstop_5e-07 | -6.352 | -6.239 | -6.352 |
-| tt_pin_dbm_-30.0_tstop_5e-07 | -1.982 | -1.814 | -1.982 |
-| tt_pin_dbm_-35.0_tstop_5e-07 | 1.719 | 1.719 | 1.745 |
-| tt_pin_dbm_-40.0_tstop_5e-07 | no figure: error: amplitude at 3.8e+08 Hz is zero or not finite: 1.07306e-06, not above 10 x the floor 2.11931e-07 one bin (1e+07 Hz) away |  |  |
+| ff_cold_pin_dbm_-20.0_tstop_5e-07 | -7.383 | -7.255 | -7.383 |
+| ff_cold_pin_dbm_-25.0_tstop_5e-07 | -5.69 | -5.498 | -5.69 |
+| ff_cold_pin_dbm_-30.0_tstop_5e-07 | -1.064 | -0.6573 | -1.064 |
+| ff_cold_pin_dbm_-35.0_tstop_5e-07 | 2.545 | 4.331 | 2.545 |
+| ff_cold_pin_dbm_-40.0_tstop_5e-07 | no figure: error: amplitude at 3.8e+08 Hz is zero or not finite: 1.0992e-06, not above 10 x the floor 3.45693e-07 one bin (1e+07 Hz) away |  |  |
+| ff_hot_pin_dbm_-20.0_tstop_5e-07 | -7.043 | -6.96 | -7.043 |
+| ff_hot_pin_dbm_-25.0_tstop_5e-07 | -6.885 | -6.805 | -6.885 |
+| ff_hot_pin_dbm_-30.0_tstop_5e-07 | -5.844 | -5.754 | -5.844 |
+| ff_hot_pin_dbm_-35.0_tstop_5e-07 | -5.303 | -5.212 | -5.303 |
+| ff_hot_pin_dbm_-40.0_tstop_5e-07 | -5.257 | -5.017 | -5.257 |
+| ss_cold_pin_dbm_-20.0_tstop_5e-07 | -7.048 | -7.048 | -6.922 |
+| ss_cold_pin_dbm_-25.0_tstop_5e-07 | -3.245 | -2.81 | -3.245 |
+| ss_cold_pin_dbm_-30.0_tstop_5e-07 | -5.563 | -4.316 | -5.563 |
+| ss_cold_pin_dbm_-35.0_tstop_5e-07 | -6.084 | -4.945 | -6.084 |
+| ss_cold_pin_dbm_-40.0_tstop_5e-07 | no figure: error: amplitude at 4.4e+08 Hz is zero or not finite: 7.15949e-06, not above 10 x the floor 8.23199e-07 one bin (1e+07 Hz) away |  |  |
+| ss_hot_pin_dbm_-20.0_tstop_5e-07 | -6.676 | -6.676 | -6.675 |
+| ss_hot_pin_dbm_-25.0_tstop_5e-07 | -4.384 | -4.384 | -4.131 |
+| ss_hot_pin_dbm_-30.0_tstop_5e-07 | -1.404 | -1.404 | -1.114 |
+| ss_hot_pin_dbm_-35.0_tstop_5e-07 | -0.2302 | -0.1538 | -0.2302 |
+| ss_hot_pin_dbm_-40.0_tstop_5e-07 | -0.4824 | -0.4824 | 1.398 |
+| tt_pin_dbm_-20.0_tstop_5e-07 | -7.027 | -6.955 | -7.027 |
+| tt_pin_dbm_-25.0_tstop_5e-07 | -4.769 | -4.769 | -4.721 |
+| tt_pin_dbm_-30.0_tstop_5e-07 | -0.7019 | -0.7019 | -0.2608 |
+| tt_pin_dbm_-35.0_tstop_5e-07 | 1.325 | 1.325 | 2.017 |
+| tt_pin_dbm_-40.0_tstop_5e-07 | 2.347 | 2.347 | 3.011 |
