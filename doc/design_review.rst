@@ -189,8 +189,8 @@ on.
      - moderate
      - Band rows on a 1 MHz linear sweep from 54 to 882 MHz
      - ac bench
-     - the gain minimum falls on 882 MHz at all six corners, and the S11 maximum on 882 MHz at
-       five and on 54 MHz at ss_cold, both sweep points
+     - the gain minimum and the S11 maximum fall on 882 MHz, a sweep point, at all six corners
+       (ac bench of the clean-clone sign-off run of 2026-12-24)
    * - D6
      - S11 puts the 2 nF DC blocks into its reference
      - -0.72 dB (ss_cold) to +0.45 dB (ff_hot) off
@@ -250,7 +250,10 @@ on.
      - minor
      - The warnings come from Newton iterates before gmin stepping; the solution itself holds
      - row op_converged: a 10 us transient from the .op, nodes and supply compared
-     - drift at most 2e-6 mV, supply 4e-7 %; no vmax warning with the mended core
+     - drift at most 3e-6 mV, supply 5e-7 %; in the clean-clone sign-off run of 2026-12-24 the
+       warnings stand in 10 of its runs (six at ff_hot_lowv, two at ff_cold, two of one tt
+       mismatch sample), on the pin-sense rhigh, the core's resistor bodies and R_z, each first
+       printed after gmin stepping starts
    * - D13
      - The vcas sink has 5 mV above VDSAT at ss_hot
      - XMCS nearly in triode
