@@ -197,9 +197,10 @@ asks. The row is defined at -30 dBm.
 
 ![IIP3 against tone level](img/iip3_level.png)
 
-IIP3 across the band, from tone pairs at f1 and f1 + 20 MHz, lies between -7.62 dBm (ff_hot, 60 and
-80 MHz) and +4.28 dBm (tt, 860 MHz) ([IIP3 across the band](results/iip3_band.md), `make
-iip3-band`, core extracted, 500 ns transients).
+IIP3 across the band, from tone pairs at f1 and f1 + 20 MHz, lies between -6.67 dBm (ff_hot, 60 and
+80 MHz) and +7.49 dBm (ff_cold, 860 and 880 MHz), and at tt between -2.31 dBm (60 MHz) and
++3.63 dBm (860 MHz) ([IIP3 across the band](results/iip3_band.md), `make iip3-band`, core
+extracted with resistance, 500 ns transients, run outside CI on 2026-12-24).
 
 ## Mismatch
 
