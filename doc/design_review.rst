@@ -261,16 +261,18 @@ on.
      - vcas comes from a replica finger of M1c whose main sink (XMCS) sits on its drain, 0.24 V
        above vcas, so it stays saturated; only a 2.4 uA sink is on vcas
      - headroom bench at every corner, crossing and code (schematic); row headroom
-     - M1 and M1c at least 67 mV above VDSAT at every corner, crossing and code with no
-       signal (schematic); vcas falls to 0.08 V at ss_cold, where the small sink leaves
-       saturation and M1 and M1c keep at least 0.18 V
+     - M1 and M1c at least 59.8 mV above VDSAT at every corner, crossing and code with no
+       signal (``make headroom-codes``, core extracted with resistance); vcas falls to 0.08 V at
+       ss_cold, where the small sink leaves saturation and M1 and M1c keep at least 0.24 V
+       (operating point, schematic)
    * - D14
      - Supply power at ff_hot is not given
      - 29.0 mW at ff_hot
      - minor
      - Given in the datasheet
      - power bench at every corner (``make crossings`` and the corner run)
-     - 19.6 mW at tt, 31.9 mW at ff_hot (schematic)
+     - 19.5 mW at tt (power row, core extracted with resistance); 32.7 mW at ff_hot, 24.8 mA from
+       1.32 V (operating point, schematic), in the datasheet's Operating point section
    * - D15
      - IIP3 depends on the tone level
      - -6.1 / -8.0 / -9.2 dBm from -40 / -30 / -20 dBm tones

@@ -304,7 +304,10 @@ of the function bench at tt, core extracted, outside CI).
 
 The core's currents, transconductances and bias voltages at the corners are in [operating
 point](results/operating_point.md) (`make optable`, schematic). At tt, code 100, M1 carries 1.53 mA,
-M2 5.25 mA and M3 1.34 mA a side, and the supply draws 16.8 mA. The common-mode input admittance of
+M2 5.25 mA and M3 1.34 mA a side, and the supply draws 16.8 mA. Over the six corners the supply
+draws 10.5 mA at ss_cold (11.3 mW from 1.08 V) to 24.8 mA at ff_hot (32.7 mW from 1.32 V); the
+specification's power row binds at tt only, where the power bench on the extracted core gives
+19.5 mW. The common-mode input admittance of
 the pins with the chokes removed has a real part of at least 1.19 mS from 1 MHz to 10 GHz at every
 corner and crossing ([Ycm](results/ycm.md), `make ycm`, core extracted with resistance), so the board needs no
 common-mode termination for stability. Through both supply ramps every internal node of the bias
