@@ -215,10 +215,9 @@ on.
        because the replica's own threshold still dominates and more area needs more current than
        the bias budget holds
      - ``make mismatch30``
-     - gain 15.92-17.30 dB (sigma 0.32 dB), NF 2.94-3.18 dB, S11 -12.82 to -12.39 dB, output
-       common mode 0.302-0.322 V over 30 samples on the first drawn core, extracted with
-       capacitance only, not rerun on the redrawn core; the sign-off run's 10 samples give gain
-       at least 14.52 dB and NF at most 3.48 dB
+     - gain 14.52-16.16 dB (sigma 0.45 dB), NF 3.23-3.48 dB, S11 -12.96 to -12.13 dB, output
+       common mode 0.304-0.317 V over 30 samples (core extracted with resistance); the sign-off
+       run's 10 samples give gain at least 14.52 dB and NF at most 3.48 dB
    * - D9
      - The pins' common-mode input conductance is negative at 8-16 MHz at the ff corners
      - -0.75 mS; vg and vw inductive
