@@ -378,7 +378,8 @@ on.
      - ``make chokes``: every row at tt and ss_hot with the Q-10 choke and with ideal chokes of 0
        and 10 ohm
      - M1's current within -2.5 to +1.6 % of its Q-10 value at every corner and crossing
-       (schematic; +13.2 % and -5.9 % at tt before)
+       (schematic; +13.2 % and -5.9 % at tt before); on the extracted core within 0.1 % at tt and
+       +1.5 / -0.9 % at ss_hot, every binding row met with each choke there (``make chokes``)
    * - V5
      - Floating metal in the drawn core
      - 20 nets that touch no device or port, coupling to ln, outn, vb3 and the gates of M2 and M3
