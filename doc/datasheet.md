@@ -137,9 +137,9 @@ from each pin, so the off-chip choke's DC resistance moves it little. Between th
 bench and an ideal 200 nH choke with 0 to 10 ohm of DC resistance, M1's current stays within
 -2.5 to +1.6 % of its value with the Q-10 choke at every corner and crossing (optable bench on the
 schematic at choke_rdc -1, 0 and 10). On the core extracted with resistance M1's current moves by
-less than 0.1 % at tt and by +1.5 and -0.9 % at ss_hot, and every binding row holds with each of the three
-chokes at tt and ss_hot, with least gain 15.01 dB and greatest NF 3.89 dB, both at ss_hot
-([chokes](results/chokes.md), `make chokes`, run outside CI on 2026-12-24).
+less than 0.1 % at tt and by +1.5 and -0.9 % at ss_hot, and every binding row holds with each of
+the three chokes at tt and ss_hot, with least gain 15.01 dB and greatest NF 3.89 dB, both at
+ss_hot ([chokes](results/chokes.md), `make chokes`, run outside CI on 2026-12-24).
 
 ## Trim ends
 
